@@ -1,0 +1,5 @@
+alcora buffer placeholder
+.control
+echo "x = 1"
+.endc
+.end

@@ -1,0 +1,5 @@
+alcora tank placeholder
+.control
+echo "x = 1"
+.endc
+.end

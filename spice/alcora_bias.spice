@@ -1,0 +1,2 @@
+.subckt alcora_bias iref en vgate vbuf vss
+.ends

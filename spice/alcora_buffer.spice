@@ -1,0 +1,2 @@
+.subckt alcora_buffer in out en vbuf vss
+.ends
