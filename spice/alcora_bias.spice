@@ -1,2 +1,34 @@
+* gate bias of the pair: iref sets vbias on a replica finger, en switches the far end of the gate resistors
 .subckt alcora_bias iref en vgate vbuf vss
+
+* replica, one finger of the pair's 5 um x 0.25 um, so 50 uA sets about 1 mA in each device
+xrep iref iref vss vss sky130_fd_pr__nfet_01v8_lvt w=5 l=0.25 ad=1.45 as=1.45 pd=10.58 ps=10.58
+
+* bypass, 12 units of 30 x 30 um (about 22 pF): the gates draw about 0.6 pC at en, a 3% droop
+xbyp1 iref vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xbyp2 iref vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xbyp3 iref vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xbyp4 iref vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xbyp5 iref vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xbyp6 iref vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xbyp7 iref vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xbyp8 iref vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xbyp9 iref vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xbyp10 iref vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xbyp11 iref vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xbyp12 iref vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+
+* enable buffer
+xinv1p enb en vbuf vbuf sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xinv1n enb en vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xinv2p enh enb vbuf vbuf sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xinv2n enh enb vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+
+* transmission gate to vbias, lvt because vbias sits at 0.6 to 0.8 V
+* and leaves a 1.62 V gate little overdrive; about 100 ohm beside the 2 kohm gate resistors
+xpassn vgate enh iref vss sky130_fd_pr__nfet_01v8_lvt w=20 l=0.15 ad=5.8 as=5.8 pd=40.6 ps=40.6
+xpassp vgate enb iref vbuf sky130_fd_pr__pfet_01v8_lvt w=40 l=0.35 ad=11.6 as=11.6 pd=80.6 ps=80.6
+
+* grounds the gates while disabled
+xpull vgate enb vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 .ends

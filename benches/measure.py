@@ -1,0 +1,449 @@
+#!/usr/bin/env python3
+"""Figures of the oscillator benches from the tables that their decks write."""
+
+import math
+import os
+import sys
+
+BOLTZMANN = 1.380649e-23
+FAIL_HIGH = 999.0
+FAIL_LOW = -999.0
+MIN_CYCLES = 50
+
+
+class MeasureError(Exception):
+    pass
+
+
+# tables
+
+def read_table(path):
+    """Read a wrdata table written with wr_singlescale and wr_vecnames."""
+    if not os.path.isfile(path):
+        raise MeasureError(f"missing table {path}")
+    with open(path) as handle:
+        header = handle.readline().split()
+        if not header:
+            raise MeasureError(f"empty table {path}")
+        columns = [[] for _ in header]
+        for number, line in enumerate(handle, start=2):
+            fields = line.split()
+            if not fields:
+                continue
+            if len(fields) != len(header):
+                raise MeasureError(f"{path}:{number}: {len(fields)} fields, expected {len(header)}")
+            try:
+                values = [float(field) for field in fields]
+            except ValueError:
+                raise MeasureError(f"{path}:{number}: not a number in {line.strip()!r}")
+            for column, value in zip(columns, values):
+                column.append(value)
+    if len(columns[0]) < 3:
+        raise MeasureError(f"{path}: too few rows")
+    time = columns[0]
+    if any(later <= earlier for earlier, later in zip(time, time[1:])):
+        raise MeasureError(f"{path}: time does not rise")
+    return dict(zip(header, columns))
+
+
+def column(table, name):
+    if name not in table:
+        raise MeasureError(f"no column {name}")
+    return table[name]
+
+
+# waveforms
+
+def crossings(time, value, level, rising):
+    """Interpolated times at which value crosses level in one direction."""
+    found = []
+    for i in range(1, len(time)):
+        before, after = value[i - 1] - level, value[i] - level
+        if rising and before < 0 <= after or not rising and before > 0 >= after:
+            fraction = before / (before - after)
+            found.append(time[i - 1] + fraction * (time[i] - time[i - 1]))
+    return found
+
+
+def window(time, value, start, stop):
+    return [v for t, v in zip(time, value) if start <= t <= stop]
+
+
+def clock(time, value, vbuf, start, min_cycles=MIN_CYCLES):
+    """Frequency and duty cycle of the last run of full-swing cycles after start.
+
+    A cycle runs from one rising crossing of vbuf/2 to the next and counts only if it passes
+    below 10% and above 90% of vbuf. The figures average the unbroken run of counted cycles
+    that ends with the record, less its first cycle, whose starting edge can belong to a
+    partial swing. At least min_cycles must remain.
+    """
+    half = vbuf / 2
+    rises = [t for t in crossings(time, value, half, True) if t >= start]
+    falls = crossings(time, value, half, False)
+    cycles = []
+    for begin, end in zip(rises, rises[1:]):
+        span = window(time, value, begin, end)
+        full = min(span) < 0.1 * vbuf and max(span) > 0.9 * vbuf
+        fall = [t for t in falls if begin < t < end]
+        if full and len(fall) == 1:
+            cycles.append((begin, fall[0], end))
+        else:
+            cycles = []
+    cycles = cycles[1:]
+    if len(cycles) < min_cycles:
+        raise MeasureError(f"{len(cycles)} full-swing cycles at the end, need {min_cycles}")
+    period = (cycles[-1][2] - cycles[0][0]) / len(cycles)
+    high = sum(fall - begin for begin, fall, _ in cycles) / len(cycles)
+    return 1.0 / period, 100.0 * high / period, cycles[0][0], cycles[-1][2]
+
+
+def peaks(time, value):
+    """Largest |value| of each whole half cycle, refined by a parabola through three samples."""
+    bounds = [i for i in range(1, len(value)) if (value[i] >= 0) != (value[i - 1] >= 0)]
+    found = []
+    for begin, end in zip(bounds, bounds[1:]):
+        top = max(range(begin, end), key=lambda k: abs(value[k]))
+        if 0 < top < len(value) - 1:
+            left, middle, right = (abs(v) for v in value[top - 1:top + 2])
+            bend = left - 2 * middle + right
+            shift = 0.5 * (left - right) / bend if bend < 0 else 0.0
+            height = middle - 0.25 * (left - right) * shift
+            step = 0.5 * (time[top + 1] - time[top - 1])
+            found.append((time[top] + shift * step, height))
+    return found
+
+
+def projection(time, value, reference, start, stop):
+    """Signed ratio of value to reference: their product over the reference squared, averaged."""
+    product = average(time, [a * b for a, b in zip(value, reference)], start, stop)
+    power = average(time, [b * b for b in reference], start, stop)
+    if power <= 0:
+        raise MeasureError("no reference signal")
+    return product / power
+
+
+def mean(values):
+    values = list(values)
+    if not values:
+        raise MeasureError("nothing to average")
+    return sum(values) / len(values)
+
+
+def mean_peak(envelope, start, stop):
+    return mean(height for t, height in envelope if start <= t <= stop)
+
+
+def average(time, value, start, stop):
+    """Time average of value between start and stop by the trapezoid rule."""
+    total = 0.0
+    for i in range(1, len(time)):
+        left, right = max(time[i - 1], start), min(time[i], stop)
+        if right <= left:
+            continue
+        def at(t):
+            fraction = (t - time[i - 1]) / (time[i] - time[i - 1])
+            return value[i - 1] + fraction * (value[i] - value[i - 1])
+        total += 0.5 * (at(left) + at(right)) * (right - left)
+    if stop <= start or start < time[0] or stop > time[-1]:
+        raise MeasureError("averaging window outside the record")
+    return total / (stop - start)
+
+
+def startup(time, differential, t_enable, settle=20e-9, drift=0.02, least=0.5):
+    """Start-up figures of a record of the differential tank voltage.
+
+    The final amplitude is the mean peak over the last settle seconds. t90 counts only where that
+    amplitude is at least least volts and within drift of the mean over the settle seconds before,
+    because a run that never starts would otherwise reach 90% of its own ring-down at once.
+    """
+    envelope = [(t, h) for t, h in peaks(time, differential) if t > t_enable]
+    if not envelope:
+        raise MeasureError("no peak after enable")
+    end = time[-1]
+    final = mean_peak(envelope, end - settle, end)
+    before = mean_peak(envelope, end - 2 * settle, end - settle)
+    settled = final >= least and abs(final - before) <= drift * final
+    first = envelope[0]
+    reach = next((t for t, h in envelope if h >= 0.9 * final), None)
+    rising = [(t, h) for t, h in envelope if reach is None or t <= reach]
+    lowest = min(rising, key=lambda point: point[1])
+    return {
+        "t90_ns": (reach - t_enable) * 1e9 if settled and reach is not None else FAIL_HIGH,
+        "amp_final_v": final,
+        "amp_drift_pct": 100.0 * (final - before) / final if final > 0 else FAIL_HIGH,
+        "first_peak_mv": first[1] * 1e3,
+        "seed_min_uv": lowest[1] * 1e6,
+        "seed_min_ns": (lowest[0] - t_enable) * 1e9,
+    }
+
+
+def loop_gain(frequency, z_off, z_on):
+    """Small-signal loop gain at the resonance of the enabled tank.
+
+    z_off and z_on are the differential impedances of the tank with the pair off and at its
+    bias point. The pair's admittance is the difference of the two, and the gain is its negative
+    conductance over the conductance of the rest, where the imaginary part of the enabled
+    admittance rises through zero.
+    """
+    y_off = [1 / z for z in z_off]
+    y_on = [1 / z for z in z_on]
+    for i in range(1, len(frequency)):
+        before, after = y_on[i - 1].imag, y_on[i].imag
+        if before < 0 <= after:
+            fraction = before / (before - after)
+            def at(values):
+                return values[i - 1].real + fraction * (values[i].real - values[i - 1].real)
+            loss = at(y_off)
+            if loss <= 0:
+                raise MeasureError("the disabled tank has no loss")
+            return 1 - at(y_on) / loss, frequency[i - 1] + fraction * (frequency[i] - frequency[i - 1])
+    raise MeasureError("no resonance in the sweep")
+
+
+def resonance(frequency, z):
+    """Resonance, conductance and loaded Q of a parallel tank from its impedance sweep."""
+    y = [1 / value for value in z]
+    for i in range(1, len(frequency) - 1):
+        before, after = y[i - 1].imag, y[i].imag
+        if before < 0 <= after:
+            fraction = before / (before - after)
+            f0 = frequency[i - 1] + fraction * (frequency[i] - frequency[i - 1])
+            conductance = y[i - 1].real + fraction * (y[i].real - y[i - 1].real)
+            slope = (y[i + 1].imag - y[i - 2].imag) / (frequency[i + 1] - frequency[i - 2]) if i > 1 \
+                else (y[i].imag - y[i - 1].imag) / (frequency[i] - frequency[i - 1])
+            if conductance <= 0:
+                raise MeasureError("the tank has no loss")
+            return f0, conductance, f0 * slope / (2 * conductance)
+    raise MeasureError("no resonance in the sweep")
+
+
+def interpolate(x, y, at):
+    for i in range(1, len(x)):
+        if x[i - 1] <= at <= x[i]:
+            return y[i - 1] + (at - x[i - 1]) / (x[i] - x[i - 1]) * (y[i] - y[i - 1])
+    raise MeasureError(f"{at:g} outside the sweep")
+
+
+def leeson(noise_current, conductance, amplitude, q, f0, offset, kelvin):
+    """Leeson's estimate, L = 2 F k T / Ps (1 + (f0 / (2 Q offset))^2), in dBc/Hz.
+
+    The noise factor F is the noise current density across the tank over that of its loss
+    alone, and Ps the power that the loss takes at the peak differential amplitude.
+    """
+    thermal = 4 * BOLTZMANN * kelvin * conductance
+    factor = noise_current ** 2 / thermal
+    power = amplitude ** 2 / 2 * conductance
+    ratio = 2 * factor * BOLTZMANN * kelvin / power * (1 + (f0 / (2 * q * offset)) ** 2)
+    return 10 * math.log10(ratio), factor, power
+
+
+def impedance(table):
+    return [complex(r, i) for r, i in zip(column(table, "zr"), column(table, "zi"))]
+
+
+def bands(results):
+    """Plane figures from {(code, vtune): (f_ghz, amp_v, vs_min_v)}; code 0 is the highest band."""
+    codes = sorted({code for code, _ in results})
+    if len(codes) < 2:
+        raise MeasureError("need at least two band codes")
+    top = {c: max(f for (k, _), (f, _, _) in results.items() if k == c) for c in codes}
+    bottom = {c: min(f for (k, _), (f, _, _) in results.items() if k == c) for c in codes}
+    overlap = min(top[c + 1] - bottom[c] for c in codes[:-1] if c + 1 in top)
+    values = results.values()
+    return {
+        "f_low_ghz": min(f for f, _, _ in values),
+        "f_high_ghz": max(f for f, _, _ in values),
+        "overlap_min_mhz": overlap * 1e3,
+        "amp_min_v": min(a for _, a, _ in values),
+        "vs_min_v": min(v for _, _, v in values),
+    }
+
+
+# benches
+
+def enable_time(time, en, vbuf):
+    rises = crossings(time, en, vbuf / 2, True)
+    if not rises:
+        raise MeasureError("en never rises")
+    return rises[0]
+
+
+def bench_vco(folder):
+    table = read_table(os.path.join(folder, "vco.dat"))
+    time = column(table, "time")
+    vbuf = mean(column(table, "vbuf"))
+    t_enable = enable_time(time, column(table, "en"), vbuf)
+    figures = {}
+    frequency, duty, first, last = clock(time, column(table, "clk_p"), vbuf, t_enable)
+    figures["clk_ghz"] = frequency * 1e-9
+    figures["duty_pct"] = duty
+    _, duty_n, _, _ = clock(time, column(table, "clk_n"), vbuf, t_enable)
+    figures["duty_n_pct"] = duty_n
+    power = average(time, column(table, "power"), first, last)
+    figures["power_mw"] = power * 1e3
+    figures["i_core_ma"] = average(time, column(table, "i_vdd"), first, last) * 1e3
+    differential = [p - n for p, n in zip(column(table, "tank_p"), column(table, "tank_n"))]
+    envelope = peaks(time, differential)
+    figures["amp_v"] = mean_peak(envelope, first, last)
+    sources = [p - n for p, n in zip(column(table, "src_p"), column(table, "src_n"))]
+    figures["src_ratio"] = projection(time, sources, differential, first, last)
+    figures["vs_min_v"] = min(window(time, column(table, "src_p"), first, last)
+                              + window(time, column(table, "src_n"), first, last))
+    ripple = window(time, column(table, "vtune_int"), first, last)
+    figures["vtune_ripple_mv"] = (max(ripple) - min(ripple)) * 1e3
+    return figures
+
+
+def bench_startup(folder):
+    table = read_table(os.path.join(folder, "startup.dat"))
+    time = column(table, "time")
+    vbuf = mean(column(table, "vbuf"))
+    t_enable = enable_time(time, column(table, "en"), vbuf)
+    differential = [p - n for p, n in zip(column(table, "tank_p"), column(table, "tank_n"))]
+    return startup(time, differential, t_enable)
+
+
+def oscillation(table, name):
+    """Frequency, mean peak amplitude and lowest source voltage over the second half of a run."""
+    time = column(table, "time")
+    differential = [p - n for p, n in zip(column(table, "tank_p"), column(table, "tank_n"))]
+    start = time[-1] / 2
+    rises = [t for t in crossings(time, differential, 0.0, True) if t >= start]
+    if len(rises) < MIN_CYCLES + 1:
+        raise MeasureError(f"{name}: {max(len(rises) - 1, 0)} cycles, need {MIN_CYCLES}")
+    frequency = (len(rises) - 1) / (rises[-1] - rises[0]) * 1e-9
+    amplitude = mean_peak(peaks(time, differential), rises[0], rises[-1])
+    sources = window(time, column(table, "src_p"), rises[0], rises[-1]) \
+        + window(time, column(table, "src_n"), rises[0], rises[-1])
+    return frequency, amplitude, min(sources)
+
+
+# (device, gate, source, drain); the varactor's source and drain are both on its tuning node
+TERMINALS = {
+    "pair": [("pair_gate_p", "src_p", "tank_p"), ("pair_gate_n", "src_n", "tank_n")],
+    "varactor": [("varactor_gate_p", "varactor_tune", "varactor_tune"),
+                 ("varactor_gate_n", "varactor_tune", "varactor_tune")],
+    "switch": [("switch0_gate", "switch0_a", "switch0_b"), ("switch3_gate", "switch3_a", "switch3_b")],
+}
+
+
+def stress(table):
+    """Largest |Vgs| and |Vgd| of each kind of device, and the lowest switch node voltage."""
+    figures = {}
+    for kind, devices in TERMINALS.items():
+        gate_source, gate_drain = 0.0, 0.0
+        for gate, source, drain in devices:
+            g, s, d = column(table, gate), column(table, source), column(table, drain)
+            gate_source = max(gate_source, max(abs(a - b) for a, b in zip(g, s)))
+            gate_drain = max(gate_drain, max(abs(a - b) for a, b in zip(g, d)))
+        figures[f"{kind}_vgs_max_v"] = gate_source
+        figures[f"{kind}_vgd_max_v"] = gate_drain
+    figures["switch_node_min_v"] = min(min(column(table, name)) for name in
+                                       ("switch0_a", "switch0_b", "switch3_a", "switch3_b"))
+    return figures
+
+
+def runs(folder, prefix):
+    """Tables named PREFIX_A_B.dat in folder, by (A, B)."""
+    found = {}
+    for name in sorted(os.listdir(folder)):
+        if name.startswith(prefix + "_") and name.endswith(".dat"):
+            key = name[len(prefix) + 1:-4].split("_")
+            found[tuple(float(part) for part in key)] = (name, read_table(os.path.join(folder, name)))
+    return found
+
+
+def bench_tune(folder):
+    results, stresses = {}, []
+    for (code, vtune), (name, table) in runs(folder, "tune").items():
+        results[(int(code), vtune)] = oscillation(table, name)
+        stresses.append(stress(table))
+    if len(results) != 24:
+        raise MeasureError(f"{len(results)} tuning runs found, need 24")
+    figures = bands(results)
+    for name in stresses[0]:
+        pick = min if name.endswith("_min_v") else max
+        figures[name] = pick(each[name] for each in stresses)
+    figures["oxide_max_v"] = max(value for name, value in figures.items() if name.endswith("_max_v"))
+    off, on = runs(folder, "admittance_off"), runs(folder, "admittance_on")
+    if set(off) != set(on) or len(on) != 24:
+        raise MeasureError(f"{len(off)} and {len(on)} admittance sweeps found, need 24 of each")
+    figures["loop_gain_min"] = min(
+        loop_gain(column(on[key][1], "frequency"), impedance(off[key][1]), impedance(on[key][1]))[0]
+        for key in on)
+    return figures
+
+
+def bench_noise(folder):
+    off = read_table(os.path.join(folder, "admittance_off.dat"))
+    f0, conductance, q = resonance(column(off, "frequency"), impedance(off))
+    noise = read_table(os.path.join(folder, "noise.dat"))
+    current = interpolate(column(noise, "frequency"), column(noise, "in"), f0)
+    table = read_table(os.path.join(folder, "amplitude.dat"))
+    time = column(table, "time")
+    differential = [p - n for p, n in zip(column(table, "tank_p"), column(table, "tank_n"))]
+    amplitude = mean_peak(peaks(time, differential), time[-1] / 2, time[-1])
+    kelvin = float(os.environ.get("SIGNOFF_TEMP", "27")) + 273.15
+    estimate, factor, power = leeson(current, conductance, amplitude, q, f0, 1e6, kelvin)
+    return {
+        "pn_1mhz_dbc": estimate,
+        "noise_factor": factor,
+        "tank_q": q,
+        "tank_power_uw": power * 1e6,
+        "tank_r_ohm": 1 / conductance,
+        "amp_v": amplitude,
+    }
+
+
+def bench_bias(folder):
+    off = read_table(os.path.join(folder, "admittance_off.dat"))
+    on = read_table(os.path.join(folder, "admittance_on.dat"))
+    gain, frequency = loop_gain(column(on, "frequency"), impedance(off), impedance(on))
+    return {"loop_gain": gain, "f_resonance_ghz": frequency * 1e-9}
+
+
+def bench_sweep(folder):
+    points = sorted((key[0], oscillation(table, name)[0]) for key, (name, table) in runs(folder, "sweep").items())
+    if len(points) != 11:
+        raise MeasureError(f"{len(points)} sweep runs found, need 11")
+    figures = {f"f_{round(vtune * 10):02d}_ghz": frequency for vtune, frequency in points}
+    slopes = [(f2 - f1) / (v2 - v1) * 1e3 for (v1, f1), (v2, f2) in zip(points, points[1:])]
+    figures["kvco_min_mhz_v"] = min(slopes)
+    figures["kvco_max_mhz_v"] = max(slopes)
+    figures["kvco_mean_mhz_v"] = (points[-1][1] - points[0][1]) / (points[-1][0] - points[0][0]) * 1e3
+    return figures
+
+
+FAILING = {
+    "vco": {"clk_ghz": 0.0, "duty_pct": 0.0, "power_mw": FAIL_HIGH},
+    "startup": {"t90_ns": FAIL_HIGH},
+    "noise": {"pn_1mhz_dbc": FAIL_HIGH},
+    "sweep": {"kvco_min_mhz_v": FAIL_LOW},
+    "bias": {"loop_gain": 0.0},
+    "tune": {"f_low_ghz": FAIL_HIGH, "f_high_ghz": 0.0, "overlap_min_mhz": FAIL_LOW,
+             "amp_min_v": 0.0, "vs_min_v": FAIL_LOW, "loop_gain_min": 0.0,
+             "oxide_max_v": FAIL_HIGH},
+}
+BENCHES = {"vco": bench_vco, "startup": bench_startup, "tune": bench_tune, "noise": bench_noise,
+           "sweep": bench_sweep, "bias": bench_bias}
+
+
+def main(argv):
+    if not argv or argv[0] not in BENCHES:
+        print(f"usage: measure.py {{{','.join(BENCHES)}}} [--dir DIR]", file=sys.stderr)
+        return 2
+    bench = argv[0]
+    folder = argv[argv.index("--dir") + 1] if "--dir" in argv else os.environ.get("SIGNOFF_DIR", ".")
+    try:
+        figures = BENCHES[bench](folder)
+        status = 0
+    except MeasureError as error:
+        print(f"measure: {bench}: {error}", file=sys.stderr)
+        figures, status = dict(FAILING[bench]), 1
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
+    return status
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv[1:]))

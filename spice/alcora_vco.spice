@@ -1,0 +1,9 @@
+* top level; the core's wire loads come from the file that the configuration includes
+.subckt alcora_vco vdd vbuf vss en band0 band1 band2 vtune iref clk_p clk_n
+xbias iref en vgate vbuf vss alcora_bias
+xcore tank_p tank_n src_p src_n vgate vtune band0 band1 band2 vbuf vss alcora_core
+xwires tank_p tank_n src_p src_n vss alcora_core_wires
+xxfmr tank_p tank_n vdd src_p src_n vss alcora_xfmr
+xbuffer_p tank_p clk_p en vbuf vss alcora_buffer
+xbuffer_n tank_n clk_n en vbuf vss alcora_buffer
+.ends

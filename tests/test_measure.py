@@ -1,0 +1,399 @@
+import math
+import os
+import random
+import sys
+
+import pytest
+
+sys.path.insert(0, os.path.join(os.path.dirname(__file__), "..", "benches"))
+import measure  # noqa: E402
+
+STEP = 4e-12
+VBUF = 1.8
+
+
+def sampled(function, stop, step=STEP):
+    count = int(round(stop / step)) + 1
+    time = [k * step for k in range(count)]
+    return time, [function(t) for t in time]
+
+
+def square(frequency, duty, rise=20e-12):
+    period = 1 / frequency
+
+    def value(t):
+        phase = (t % period) / period * period
+        high = duty * period
+        if phase < rise:
+            return VBUF * phase / rise
+        if phase < high:
+            return VBUF
+        if phase < high + rise:
+            return VBUF * (1 - (phase - high) / rise)
+        return 0.0
+    return value
+
+
+def write_table(path, names, columns):
+    with open(path, "w") as handle:
+        handle.write(" ".join(names) + "\n")
+        for row in zip(*columns):
+            handle.write(" ".join(f"{v:.9e}" for v in row) + "\n")
+
+
+# clock
+
+def test_clock_frequency_and_duty():
+    time, value = sampled(square(2.44e9, 0.40), 40e-9)
+    frequency, duty, _, _ = measure.clock(time, value, VBUF, 0.0)
+    assert frequency == pytest.approx(2.44e9, rel=1e-3)
+    assert duty == pytest.approx(40.0, abs=0.6)
+
+
+def test_clock_duty_follows_the_edge():
+    time, value = sampled(square(2.44e9, 0.40), 40e-9)
+    inverted = [VBUF - v for v in value]
+    _, duty, _, _ = measure.clock(time, inverted, VBUF, 0.0)
+    assert duty == pytest.approx(60.0, abs=0.6)
+
+
+def test_clock_half_frequency_is_seen():
+    time, value = sampled(square(1.22e9, 0.5), 60e-9)
+    frequency, _, _, _ = measure.clock(time, value, VBUF, 0.0)
+    assert frequency == pytest.approx(1.22e9, rel=1e-3)
+
+
+def test_clock_rejects_small_swing():
+    time, value = sampled(lambda t: 0.9 + 0.5 * math.sin(2 * math.pi * 2.44e9 * t), 40e-9)
+    with pytest.raises(measure.MeasureError):
+        measure.clock(time, value, VBUF, 0.0)
+
+
+def test_clock_needs_fifty_cycles():
+    time, value = sampled(square(2.44e9, 0.5), 15e-9)
+    with pytest.raises(measure.MeasureError):
+        measure.clock(time, value, VBUF, 0.0)
+
+
+def test_clock_counts_only_the_full_swing_run_at_the_end():
+    full = square(2.44e9, 0.5)
+
+    def value(t):
+        return full(t) if t > 10e-9 else 0.9 + 0.3 * math.sin(2 * math.pi * 3e9 * t)
+    time, samples = sampled(value, 40e-9)
+    frequency, _, first, _ = measure.clock(time, samples, VBUF, 0.0)
+    assert first >= 9.9e-9
+    assert frequency == pytest.approx(2.44e9, rel=1e-3)
+
+
+# peaks and averages
+
+def test_peaks_of_a_sine():
+    time, value = sampled(lambda t: 0.7 * math.sin(2 * math.pi * 2.44e9 * t + 0.3), 10e-9)
+    heights = [h for _, h in measure.peaks(time, value)]
+    assert len(heights) == pytest.approx(2 * 2.44e9 * 10e-9, abs=2)
+    assert min(heights) == pytest.approx(0.7, rel=2e-3)
+    assert max(heights) == pytest.approx(0.7, rel=2e-3)
+
+
+def test_peaks_see_negative_half_cycles():
+    time, value = sampled(lambda t: math.sin(2 * math.pi * 2e9 * t) - 0.5 * (math.sin(2 * math.pi * 2e9 * t) < 0), 5e-9)
+    heights = sorted(h for _, h in measure.peaks(time, value))
+    assert heights[0] == pytest.approx(1.0, rel=2e-3)
+    assert heights[-1] == pytest.approx(1.5, rel=2e-3)
+
+
+def test_average_of_a_ramp():
+    time, value = sampled(lambda t: t * 1e9, 10e-9)
+    assert measure.average(time, value, 2e-9, 6e-9) == pytest.approx(4.0, rel=1e-6)
+
+
+def test_average_outside_the_record_fails():
+    time, value = sampled(lambda t: 1.0, 10e-9)
+    with pytest.raises(measure.MeasureError):
+        measure.average(time, value, 5e-9, 12e-9)
+
+
+# start-up
+
+def growing(seed, decay, growth, final, t_enable, frequency=2.4e9):
+    """Seed that rings down with time constant decay, then grows as a logistic to final."""
+    t_turn = t_enable + 3e-9
+    low = seed * math.exp(-(t_turn - t_enable) / decay)
+
+    def envelope(t):
+        if t < t_enable:
+            return 0.0
+        if t < t_turn:
+            return seed * math.exp(-(t - t_enable) / decay)
+        x = low * math.exp((t - t_turn) / growth)
+        return final * x / (final + x)
+
+    return lambda t: envelope(t) * math.sin(2 * math.pi * frequency * (t - t_enable) + 0.5 * math.pi), t_turn, low
+
+
+def test_startup_reaches_ninety_percent():
+    signal, t_turn, low = growing(1e-3, 1e-9, 1.5e-9, 1.2, 2e-9)
+    time, value = sampled(signal, 100e-9)
+    result = measure.startup(time, value, 2e-9)
+    # logistic: 90% where x = 9 final
+    expected = t_turn + 1.5e-9 * math.log(9 * 1.2 / low) - 2e-9
+    assert result["t90_ns"] == pytest.approx(expected * 1e9, abs=0.5)
+    assert result["amp_final_v"] == pytest.approx(1.2, rel=1e-3)
+    # first whole half cycle peaks half a period after the seed
+    assert result["first_peak_mv"] == pytest.approx(math.exp(-1 / (2 * 2.4e9) / 1e-9), rel=0.01)
+    assert result["seed_min_uv"] == pytest.approx(low * 1e6, rel=0.1)
+    assert result["seed_min_ns"] == pytest.approx(3.0, abs=0.3)
+
+
+def test_startup_slower_growth_is_later():
+    fast, _, _ = growing(1e-3, 1e-9, 1.5e-9, 1.2, 2e-9)
+    slow, _, _ = growing(1e-3, 1e-9, 3.0e-9, 1.2, 2e-9)
+    time, value = sampled(fast, 100e-9)
+    early = measure.startup(time, value, 2e-9)["t90_ns"]
+    time, value = sampled(slow, 100e-9)
+    late = measure.startup(time, value, 2e-9)["t90_ns"]
+    assert late > 1.8 * early - 3
+
+
+def test_startup_that_never_starts_fails():
+    time, value = sampled(lambda t: 1e-3 * math.exp(-t / 1e-9) * math.cos(2 * math.pi * 2.4e9 * t), 100e-9)
+    result = measure.startup(time, [v if t > 2e-9 else 0.0 for t, v in zip(time, value)], 2e-9)
+    assert result["t90_ns"] == measure.FAIL_HIGH
+
+
+def test_startup_still_growing_fails():
+    time, value = sampled(lambda t: 0.6 * (t / 100e-9) * math.sin(2 * math.pi * 2.4e9 * t), 100e-9)
+    assert measure.startup(time, value, 1e-9)["t90_ns"] == measure.FAIL_HIGH
+
+
+def test_startup_small_final_amplitude_fails():
+    signal, _, _ = growing(1e-3, 1e-9, 1.5e-9, 0.3, 2e-9)
+    time, value = sampled(signal, 100e-9)
+    assert measure.startup(time, value, 2e-9)["t90_ns"] == measure.FAIL_HIGH
+
+
+# tuning plane
+
+def plane(frequencies):
+    return {(code, vtune): (f, 1.0 + 0.01 * code, -0.1 - 0.01 * code)
+            for (code, vtune), f in frequencies.items()}
+
+
+def test_bands_pick_extremes_in_either_order():
+    frequencies = {}
+    for code in range(8):
+        for k, vtune in enumerate((0.1, 0.6, 1.1)):
+            frequencies[(code, vtune)] = 2.6 - 0.04 * code + 0.03 * k
+    results = plane(frequencies)
+    forward = measure.bands(results)
+    items = list(results.items())
+    random.Random(3).shuffle(items)
+    shuffled = measure.bands(dict(items))
+    for figures in (forward, shuffled):
+        assert figures["f_low_ghz"] == pytest.approx(2.6 - 0.28)
+        assert figures["f_high_ghz"] == pytest.approx(2.66)
+        assert figures["overlap_min_mhz"] == pytest.approx(20.0)
+        assert figures["amp_min_v"] == pytest.approx(1.0)
+        assert figures["vs_min_v"] == pytest.approx(-0.17)
+
+
+def test_bands_report_a_gap_as_negative():
+    frequencies = {}
+    for code in range(8):
+        for k, vtune in enumerate((0.1, 0.6, 1.1)):
+            step = 0.08 if code == 5 else 0.04
+            frequencies[(code, vtune)] = 2.6 - step * code + 0.03 * k
+    figures = measure.bands(plane(frequencies))
+    assert figures["overlap_min_mhz"] < 0
+
+
+def test_bands_least_overlap_found_wherever_it_lies():
+    for narrow in (0, 6):
+        frequencies = {}
+        for code in range(8):
+            for k, vtune in enumerate((0.1, 0.6, 1.1)):
+                width = 0.045 if code == narrow else 0.03
+                frequencies[(code, vtune)] = 2.6 - 0.04 * code + width * k
+        figures = measure.bands(plane(frequencies))
+        assert figures["overlap_min_mhz"] == pytest.approx(20.0)
+
+
+# loop gain
+
+def tank(frequencies, conductance, extra):
+    inductance, capacitance = 3e-9, 1.42e-12
+    z = []
+    for f in frequencies:
+        w = 2 * math.pi * f
+        z.append(1 / complex(conductance + extra, w * capacitance - 1 / (w * inductance)))
+    return z
+
+
+def test_loop_gain_of_a_known_tank():
+    frequencies = [1.8e9 + k * 5e6 for k in range(241)]
+    off = tank(frequencies, 1e-3, 0.0)
+    on = tank(frequencies, 1e-3, -3e-3)
+    gain, resonance = measure.loop_gain(frequencies, off, on)
+    assert gain == pytest.approx(3.0, rel=1e-3)
+    assert resonance == pytest.approx(1 / (2 * math.pi * math.sqrt(3e-9 * 1.42e-12)), rel=1e-3)
+
+
+def test_loop_gain_below_one_for_a_lossy_core():
+    frequencies = [1.8e9 + k * 5e6 for k in range(241)]
+    gain, _ = measure.loop_gain(frequencies, tank(frequencies, 1e-3, 0.0), tank(frequencies, 1e-3, 0.5e-3))
+    assert gain == pytest.approx(-0.5, rel=1e-3)
+
+
+def test_loop_gain_without_resonance_fails():
+    frequencies = [3.5e9 + k * 5e6 for k in range(100)]
+    with pytest.raises(measure.MeasureError):
+        measure.loop_gain(frequencies, tank(frequencies, 1e-3, 0), tank(frequencies, 1e-3, -2e-3))
+
+
+# inputs
+
+def test_missing_table_fails(tmp_path):
+    with pytest.raises(measure.MeasureError):
+        measure.read_table(str(tmp_path / "vco.dat"))
+
+
+def test_garbled_table_fails(tmp_path):
+    path = tmp_path / "vco.dat"
+    path.write_text("time en\n0 0\n1e-12 abc\n2e-12 0\n")
+    with pytest.raises(measure.MeasureError):
+        measure.read_table(str(path))
+
+
+def test_short_row_fails(tmp_path):
+    path = tmp_path / "vco.dat"
+    path.write_text("time en vbuf\n0 0 1.8\n1e-12 0\n2e-12 0 1.8\n")
+    with pytest.raises(measure.MeasureError):
+        measure.read_table(str(path))
+
+
+def test_missing_column_fails(tmp_path):
+    path = tmp_path / "startup.dat"
+    write_table(str(path), ["time", "en", "vbuf", "tank_p"], [[0, 1e-12, 2e-12], [0] * 3, [1.8] * 3, [0] * 3])
+    with pytest.raises(measure.MeasureError):
+        measure.bench_startup(str(tmp_path))
+
+
+def test_main_prints_failing_figures_and_exits_nonzero(tmp_path, capsys):
+    status = measure.main(["vco", "--dir", str(tmp_path)])
+    printed = capsys.readouterr().out
+    assert status == 1
+    assert "clk_ghz = 0" in printed
+    assert "power_mw = 999" in printed
+
+
+def test_tune_needs_all_states(tmp_path, capsys):
+    status = measure.main(["tune", "--dir", str(tmp_path)])
+    assert status == 1
+    assert "loop_gain_min = 0" in capsys.readouterr().out
+
+
+def test_vco_bench_from_a_table(tmp_path):
+    clock = square(2.44e9, 0.5)
+    other = square(2.44e9, 0.48)
+    time, clk_p = sampled(lambda t: clock(t) if t > 2e-9 else 0.0, 40e-9)
+    clk_n = [other(t) if t > 2e-9 else 0.0 for t in time]
+    en = [VBUF if t > 2e-9 else 0.0 for t in time]
+    tank_p = [0.55 + 0.4 * math.sin(2 * math.pi * 2.44e9 * t) for t in time]
+    tank_n = [1.1 - v for v in tank_p]
+    src_p = [-0.2 * math.sin(2 * math.pi * 2.44e9 * t) for t in time]
+    src_n = [0.2 * math.sin(2 * math.pi * 2.44e9 * t) for t in time]
+    write_table(str(tmp_path / "vco.dat"),
+                ["time", "en", "vbuf", "clk_p", "clk_n", "tank_p", "tank_n", "src_p", "src_n",
+                 "vtune_int", "i_vdd", "power"],
+                [time, en, [VBUF] * len(time), clk_p, clk_n, tank_p, tank_n, src_p, src_n,
+                 [0.6 + 0.001 * math.sin(1e9 * t) for t in time], [2e-3] * len(time), [1.5e-3] * len(time)])
+    figures = measure.bench_vco(str(tmp_path))
+    assert figures["clk_ghz"] == pytest.approx(2.44, rel=1e-3)
+    assert figures["duty_pct"] == pytest.approx(50.0, abs=0.6)
+    assert figures["duty_n_pct"] == pytest.approx(48.0, abs=0.6)
+    assert figures["power_mw"] == pytest.approx(1.5, rel=1e-6)
+    assert figures["i_core_ma"] == pytest.approx(2.0, rel=1e-6)
+    assert figures["amp_v"] == pytest.approx(0.8, rel=2e-3)
+    assert figures["vs_min_v"] == pytest.approx(-0.2, rel=2e-3)
+    # sources in antiphase with the drains in this table
+    assert figures["src_ratio"] == pytest.approx(-0.4 / 0.8, rel=1e-2)
+    assert figures["vtune_ripple_mv"] == pytest.approx(2.0, rel=0.05)
+
+
+# phase noise
+
+def test_resonance_of_a_known_tank():
+    frequencies = [1.8e9 + k * 5e6 for k in range(241)]
+    f0, conductance, q = measure.resonance(frequencies, tank(frequencies, 1 / 800, 0.0))
+    w0 = 2 * math.pi * f0
+    assert f0 == pytest.approx(1 / (2 * math.pi * math.sqrt(3e-9 * 1.42e-12)), rel=1e-3)
+    assert conductance == pytest.approx(1 / 800, rel=1e-3)
+    assert q == pytest.approx(800 * w0 * 1.42e-12, rel=1e-2)
+
+
+def test_leeson_of_a_noiseless_core():
+    kelvin, conductance = 300.0, 1 / 800
+    density = math.sqrt(2 * 4 * measure.BOLTZMANN * kelvin * conductance)
+    estimate, factor, power = measure.leeson(density, conductance, 1.2, 8.0, 2.44e9, 1e6, kelvin)
+    assert factor == pytest.approx(2.0, rel=1e-9)
+    assert power == pytest.approx(0.72 / 800, rel=1e-9)
+    expected = 10 * math.log10(2 * 2 * measure.BOLTZMANN * kelvin / power * (1 + (2.44e9 / (2 * 8 * 1e6)) ** 2))
+    assert estimate == pytest.approx(expected, abs=1e-9)
+    assert -125 < estimate < -110
+
+
+def test_leeson_doubles_with_noise_power_and_falls_with_amplitude():
+    base, _, _ = measure.leeson(1e-11, 1e-3, 1.0, 8.0, 2.44e9, 1e6, 300.0)
+    louder, _, _ = measure.leeson(math.sqrt(2) * 1e-11, 1e-3, 1.0, 8.0, 2.44e9, 1e6, 300.0)
+    larger, _, _ = measure.leeson(1e-11, 1e-3, 2.0, 8.0, 2.44e9, 1e6, 300.0)
+    assert louder - base == pytest.approx(3.01, abs=0.01)
+    assert base - larger == pytest.approx(6.02, abs=0.01)
+
+
+def test_noise_bench_needs_its_tables(tmp_path, capsys):
+    assert measure.main(["noise", "--dir", str(tmp_path)]) == 1
+    assert "pn_1mhz_dbc = 999" in capsys.readouterr().out
+
+
+# device stress
+
+def stress_table(gate_swing, drain_swing, count=200):
+    phases = [2 * math.pi * k / 50 for k in range(count)]
+    table = {name: [0.0] * count for names in measure.TERMINALS.values() for device in names for name in device}
+    table["pair_gate_p"] = [0.6 + gate_swing * math.sin(p) for p in phases]
+    table["tank_p"] = [0.55 - drain_swing * math.sin(p) for p in phases]
+    table["src_p"] = [-0.2 * math.sin(p) for p in phases]
+    table["switch3_a"] = [0.9 + 0.7 * math.sin(p) for p in phases]
+    table["switch3_b"] = [0.9 - 0.7 * math.sin(p) for p in phases]
+    return table
+
+
+def test_stress_of_known_swings():
+    figures = measure.stress(stress_table(0.5, 0.75))
+    assert figures["pair_vgd_max_v"] == pytest.approx(0.05 + 1.25, abs=0.01)
+    assert figures["pair_vgs_max_v"] == pytest.approx(0.6 + 0.5 + 0.2, abs=0.01)
+    assert figures["switch_vgd_max_v"] == pytest.approx(1.6, abs=0.01)
+    assert figures["switch_node_min_v"] == pytest.approx(0.0, abs=1e-9)
+
+
+def test_stress_sign_does_not_hide_a_negative_voltage():
+    table = stress_table(0.0, 0.0)
+    table["tank_n"] = [2.0] * len(table["tank_n"])
+    assert measure.stress(table)["pair_vgd_max_v"] == pytest.approx(2.0)
+
+
+def test_stress_missing_node_fails():
+    table = stress_table(0.5, 0.75)
+    del table["varactor_tune"]
+    with pytest.raises(measure.MeasureError):
+        measure.stress(table)
+
+
+def test_projection_keeps_its_sign():
+    time, reference = sampled(lambda t: math.sin(2 * math.pi * 2.44e9 * t), 10e-9)
+    inphase = [0.25 * v for v in reference]
+    assert measure.projection(time, inphase, reference, 1e-9, 9e-9) == pytest.approx(0.25, rel=1e-3)
+    assert measure.projection(time, [-v for v in inphase], reference, 1e-9, 9e-9) == pytest.approx(-0.25, rel=1e-3)
+    with pytest.raises(measure.MeasureError):
+        measure.projection(time, inphase, [0.0] * len(time), 1e-9, 9e-9)
