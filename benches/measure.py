@@ -160,8 +160,13 @@ def startup(time, differential, t_enable, settle=20e-9, drift=0.02, least=0.5):
     if not envelope:
         raise MeasureError("no peak after enable")
     end = time[-1]
-    final = mean_peak(envelope, end - settle, end)
-    before = mean_peak(envelope, end - 2 * settle, end - settle)
+
+    # a ring-down that reaches the solver's floor leaves no peaks, which is an amplitude of zero
+    def settled_peak(start, stop):
+        heights = [h for t, h in envelope if start <= t <= stop]
+        return sum(heights) / len(heights) if heights else 0.0
+    final = settled_peak(end - settle, end)
+    before = settled_peak(end - 2 * settle, end - settle)
     settled = final >= least and abs(final - before) <= drift * final
     first = envelope[0]
     reach = next((t for t, h in envelope if h >= 0.9 * final), None)

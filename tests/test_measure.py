@@ -162,6 +162,13 @@ def test_startup_that_never_starts_fails():
     assert result["t90_ns"] == measure.FAIL_HIGH
 
 
+def test_startup_that_dies_out_fails_without_error():
+    time, value = sampled(lambda t: 1e-3 * math.exp(-t / 1e-9) * math.cos(2 * math.pi * 2.4e9 * t) if t < 20e-9 else 0.0, 100e-9)
+    result = measure.startup(time, value, 0.1e-9)
+    assert result["t90_ns"] == measure.FAIL_HIGH
+    assert result["amp_final_v"] == 0.0
+
+
 def test_startup_still_growing_fails():
     time, value = sampled(lambda t: 0.6 * (t / 100e-9) * math.sin(2 * math.pi * 2.4e9 * t), 100e-9)
     assert measure.startup(time, value, 1e-9)["t90_ns"] == measure.FAIL_HIGH
