@@ -1,6 +1,7 @@
 #!/usr/bin/env python3
 """Figures of the oscillator benches from the tables that their decks write."""
 
+import bisect
 import math
 import os
 import sys
@@ -135,18 +136,33 @@ def mean_peak(envelope, start, stop):
 
 def average(time, value, start, stop):
     """Time average of value between start and stop by the trapezoid rule."""
-    total = 0.0
-    for i in range(1, len(time)):
-        left, right = max(time[i - 1], start), min(time[i], stop)
-        if right <= left:
-            continue
-        def at(t):
-            fraction = (t - time[i - 1]) / (time[i] - time[i - 1])
-            return value[i - 1] + fraction * (value[i] - value[i - 1])
-        total += 0.5 * (at(left) + at(right)) * (right - left)
-    if stop <= start or start < time[0] or stop > time[-1]:
-        raise MeasureError("averaging window outside the record")
-    return total / (stop - start)
+    return Integral(time, value).average(start, stop)
+
+
+class Integral:
+    """Running trapezoid integral of a sampled waveform, for many averages over one record."""
+
+    def __init__(self, time, value):
+        self.time, self.value = time, value
+        self.total = [0.0]
+        for i in range(1, len(time)):
+            self.total.append(self.total[-1] + 0.5 * (value[i] + value[i - 1]) * (time[i] - time[i - 1]))
+
+    def at(self, t):
+        time = self.time
+        if t < time[0] or t > time[-1]:
+            raise MeasureError("averaging window outside the record")
+        i = bisect.bisect_right(time, t) - 1
+        if i >= len(time) - 1:
+            return self.total[-1]
+        fraction = (t - time[i]) / (time[i + 1] - time[i])
+        here = self.value[i] + fraction * (self.value[i + 1] - self.value[i])
+        return self.total[i] + 0.5 * (self.value[i] + here) * (t - time[i])
+
+    def average(self, start, stop):
+        if stop <= start:
+            raise MeasureError("empty averaging window")
+        return (self.at(stop) - self.at(start)) / (stop - start)
 
 
 def startup(time, differential, t_enable, settle=20e-9, drift=0.02, least=0.5):
@@ -407,6 +423,66 @@ def bench_bias(folder):
     return {"loop_gain": gain, "f_resonance_ghz": frequency * 1e-9}
 
 
+def settling(time, value, t_enable, period, band):
+    """Time from t_enable until the mean over each later period stays within band of the final mean.
+
+    The final mean is taken over the last fifth of the record, which must itself be steady to a
+    quarter of the band, so a node still drifting at the end gives no settling time.
+    """
+    end = time[-1]
+    tail = end - (end - t_enable) / 5
+    integral = Integral(time, value)
+    final = integral.average(tail, end)
+    means = []
+    start = t_enable
+    while start + period <= end:
+        means.append((start, integral.average(start, start + period)))
+        start += period
+    if any(abs(m - final) > band / 4 for t, m in means if t >= tail):
+        raise MeasureError("still drifting at the end of the record")
+    late = [t for t, m in means if abs(m - final) > band]
+    return (late[-1] + period - t_enable) if late else 0.0
+
+
+def phase_margin(frequency, gain):
+    """Phase margin and unity-gain frequency of a loop gain that falls through one."""
+    magnitude = [abs(g) for g in gain]
+    for i in range(1, len(frequency)):
+        if magnitude[i - 1] >= 1 > magnitude[i]:
+            fraction = math.log(magnitude[i - 1]) / math.log(magnitude[i - 1] / magnitude[i])
+            unity = frequency[i - 1] * (frequency[i] / frequency[i - 1]) ** fraction
+            phase = math.degrees(math.atan2(gain[i - 1].imag, gain[i - 1].real))
+            after = math.degrees(math.atan2(gain[i].imag, gain[i].real))
+            if after - phase > 180:
+                after -= 360
+            elif phase - after > 180:
+                after += 360
+            phase += fraction * (after - phase)
+            return 180 + phase if phase <= 0 else phase - 180, unity
+    raise MeasureError("the loop gain never falls through one")
+
+
+def bench_buffer(folder):
+    loop = read_table(os.path.join(folder, "loop.dat"))
+    gain = [complex(r, i) for r, i in zip(column(loop, "gain_re"), column(loop, "gain_im"))]
+    margin, unity = phase_margin(column(loop, "frequency"), gain)
+    table = read_table(os.path.join(folder, "buffer.dat"))
+    time = column(table, "time")
+    vbuf = mean(column(table, "vbuf"))
+    t_enable = enable_time(time, column(table, "en"), vbuf)
+    frequency, duty, first, last = clock(time, column(table, "out"), vbuf, t_enable)
+    settle = settling(time, column(table, "gate1"), t_enable, 1 / frequency, 0.02 * vbuf)
+    return {
+        "settle_ns": settle * 1e9,
+        "loop_pm_deg": margin,
+        "loop_ugf_mhz": unity * 1e-6,
+        "loop_dc_db": 20 * math.log10(abs(gain[0])),
+        "duty_pct": duty,
+        "power_uw": average(time, column(table, "power"), first, last) * 1e6,
+        "disabled_out_mv": max(window(time, column(table, "out"), 0.0, t_enable)) * 1e3,
+    }
+
+
 def bench_sweep(folder):
     points = sorted((key[0], oscillation(table, name)[0]) for key, (name, table) in runs(folder, "sweep").items())
     if len(points) != 11:
@@ -425,12 +501,14 @@ FAILING = {
     "noise": {"pn_1mhz_dbc": FAIL_HIGH},
     "sweep": {"kvco_min_mhz_v": FAIL_LOW},
     "bias": {"loop_gain": 0.0},
+    "buffer": {"settle_ns": FAIL_HIGH, "loop_pm_deg": FAIL_LOW, "duty_pct": 0.0},
     "tune": {"f_low_ghz": FAIL_HIGH, "f_high_ghz": 0.0, "overlap_min_mhz": FAIL_LOW,
              "amp_min_v": 0.0, "vs_min_v": FAIL_LOW, "loop_gain_min": 0.0,
              "oxide_max_v": FAIL_HIGH},
 }
 BENCHES = {"vco": bench_vco, "startup": bench_startup, "tune": bench_tune, "noise": bench_noise,
-           "sweep": bench_sweep, "bias": bench_bias}
+           "sweep": bench_sweep, "bias": bench_bias,
+           "buffer": bench_buffer}
 
 
 def main(argv):

@@ -14,7 +14,7 @@ xhold gate1 en vbuf vbuf sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.12
 
 * output stage
 xp2 out out1 vbuf vbuf sky130_fd_pr__pfet_01v8 w=3.5 l=0.15 ad=1.015 as=1.015 pd=7.58 ps=7.58 $ a third of xp1, enough for one clock pin
-xn2 out out1 foot2 vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ a third of xn1, same ratio as the first stage
-xfoot2 foot2 vbuf vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ always on, copies xfoot1 so both trip points track
+xn2 out out1 foot2 vss sky130_fd_pr__nfet_01v8 w=2.5 l=0.15 ad=0.725 as=0.725 pd=5.58 ps=5.58 $ sized with its footer so that the clock pin rises and falls at equal rates, about 50% duty in the vco
+xfoot2 foot2 vbuf vss vss sky130_fd_pr__nfet_01v8 w=5 l=0.15 nf=2 ad=0.725 as=1.45 pd=5.58 ps=11.16 $ always on, copies xfoot1 so both trip points track
 
 .ends

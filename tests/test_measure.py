@@ -404,3 +404,63 @@ def test_projection_keeps_its_sign():
     assert measure.projection(time, [-v for v in inphase], reference, 1e-9, 9e-9) == pytest.approx(-0.25, rel=1e-3)
     with pytest.raises(measure.MeasureError):
         measure.projection(time, inphase, [0.0] * len(time), 1e-9, 9e-9)
+
+
+# buffer
+
+def test_settling_of_an_exponential():
+    tau, period = 5e-9, 0.41e-9
+    time, value = sampled(lambda t: 0.9 - 0.9 * math.exp(-(t - 2e-9) / tau) if t > 2e-9 else 0.0, 150e-9)
+    settle = measure.settling(time, value, 2e-9, period, 0.036)
+    assert settle == pytest.approx(tau * math.log(0.9 / 0.036), abs=2 * period)
+
+
+def test_settling_scales_with_the_time_constant():
+    period = 0.41e-9
+    times = []
+    for tau in (5e-9, 10e-9):
+        time, value = sampled(lambda t: 0.9 - 0.9 * math.exp(-(t - 2e-9) / tau) if t > 2e-9 else 0.0, 200e-9)
+        times.append(measure.settling(time, value, 2e-9, period, 0.036))
+    assert times[1] == pytest.approx(2 * times[0], rel=0.05)
+
+
+def test_settling_of_a_drifting_node_fails():
+    time, value = sampled(lambda t: 0.9 + t * 1e6, 100e-9)
+    with pytest.raises(measure.MeasureError):
+        measure.settling(time, value, 2e-9, 0.41e-9, 0.036)
+
+
+def two_pole(frequencies, dc, first, second):
+    return [dc / ((1 + 1j * f / first) * (1 + 1j * f / second)) for f in frequencies]
+
+
+def test_phase_margin_of_two_poles():
+    frequencies = [10 ** (3 + k / 50) for k in range(400)]
+    dc, first, second = 10.0, 1e6, 50e6
+    gain = two_pole(frequencies, dc, first, second)
+    margin, unity = measure.phase_margin(frequencies, gain)
+    # unity where |gain| = 1, solved directly
+    low, high = first, second * 10
+    for _ in range(100):
+        middle = math.sqrt(low * high)
+        if abs(two_pole([middle], dc, first, second)[0]) > 1:
+            low = middle
+        else:
+            high = middle
+    expected = 180 - math.degrees(math.atan(middle / first) + math.atan(middle / second))
+    assert unity == pytest.approx(middle, rel=0.01)
+    assert margin == pytest.approx(expected, abs=0.5)
+
+
+def test_phase_margin_falls_as_the_poles_close():
+    frequencies = [10 ** (3 + k / 50) for k in range(400)]
+    wide, _ = measure.phase_margin(frequencies, two_pole(frequencies, 10.0, 1e6, 100e6))
+    close, _ = measure.phase_margin(frequencies, two_pole(frequencies, 10.0, 1e6, 5e6))
+    assert wide > 75
+    assert close < 50
+
+
+def test_phase_margin_needs_a_crossing():
+    frequencies = [10 ** (3 + k / 50) for k in range(100)]
+    with pytest.raises(measure.MeasureError):
+        measure.phase_margin(frequencies, two_pole(frequencies, 0.5, 1e6, 50e6))
