@@ -9,6 +9,7 @@ import sys
 BOLTZMANN = 1.380649e-23
 FAIL_HIGH = 999.0
 FAIL_LOW = -999.0
+SWITCH_ON_V = 0.9
 MIN_CYCLES = 50
 
 
@@ -349,18 +350,37 @@ TERMINALS = {
 
 
 def stress(table):
-    """Largest |Vgs| and |Vgd| of each kind of device, and the lowest switch node voltage."""
+    """Largest |Vgs| and |Vgd| of each kind of device, and the lowest switch node voltage.
+
+    A bank switch whose gate sits high is on, with the buffer rail across its oxide by design,
+    so on and off switches are reported apart.
+    """
     figures = {}
     for kind, devices in TERMINALS.items():
-        gate_source, gate_drain = 0.0, 0.0
         for gate, source, drain in devices:
             g, s, d = column(table, gate), column(table, source), column(table, drain)
-            gate_source = max(gate_source, max(abs(a - b) for a, b in zip(g, s)))
-            gate_drain = max(gate_drain, max(abs(a - b) for a, b in zip(g, d)))
-        figures[f"{kind}_vgs_max_v"] = gate_source
-        figures[f"{kind}_vgd_max_v"] = gate_drain
+            name = kind
+            if kind == "switch":
+                name = "switch_on" if sum(g) / len(g) > SWITCH_ON_V else "switch_off"
+            gate_source = max(abs(a - b) for a, b in zip(g, s))
+            gate_drain = max(abs(a - b) for a, b in zip(g, d))
+            for suffix, value in (("vgs", gate_source), ("vgd", gate_drain)):
+                key = f"{name}_{suffix}_max_v"
+                figures[key] = max(figures.get(key, 0.0), value)
     figures["switch_node_min_v"] = min(min(column(table, name)) for name in
                                        ("switch0_a", "switch0_b", "switch3_a", "switch3_b"))
+    return figures
+
+
+def worst(stresses):
+    """Worst of each stress figure over several runs, and the largest oxide voltage that the
+    tank's swing sets (on switches carry the rail by design and are left out of it)."""
+    figures = {}
+    for name in sorted({name for each in stresses for name in each}):
+        pick = min if name.endswith("_min_v") else max
+        figures[name] = pick(each[name] for each in stresses if name in each)
+    figures["oxide_max_v"] = max(value for name, value in figures.items()
+                                 if name.endswith("_max_v") and not name.startswith("switch_on"))
     return figures
 
 
@@ -382,10 +402,7 @@ def bench_tune(folder):
     if len(results) != 24:
         raise MeasureError(f"{len(results)} tuning runs found, need 24")
     figures = bands(results)
-    for name in stresses[0]:
-        pick = min if name.endswith("_min_v") else max
-        figures[name] = pick(each[name] for each in stresses)
-    figures["oxide_max_v"] = max(value for name, value in figures.items() if name.endswith("_max_v"))
+    figures.update(worst(stresses))
     off, on = runs(folder, "admittance_off"), runs(folder, "admittance_on")
     if set(off) != set(on) or len(on) != 24:
         raise MeasureError(f"{len(off)} and {len(on)} admittance sweeps found, need 24 of each")

@@ -373,6 +373,9 @@ def stress_table(gate_swing, drain_swing, count=200):
     table["src_p"] = [-0.2 * math.sin(p) for p in phases]
     table["switch3_a"] = [0.9 + 0.7 * math.sin(p) for p in phases]
     table["switch3_b"] = [0.9 - 0.7 * math.sin(p) for p in phases]
+    table["switch0_gate"] = [1.8] * count
+    table["switch0_a"] = [-0.05 * math.sin(2 * p) for p in phases]
+    table["switch0_b"] = table["switch0_a"]
     return table
 
 
@@ -380,8 +383,9 @@ def test_stress_of_known_swings():
     figures = measure.stress(stress_table(0.5, 0.75))
     assert figures["pair_vgd_max_v"] == pytest.approx(0.05 + 1.25, abs=0.01)
     assert figures["pair_vgs_max_v"] == pytest.approx(0.6 + 0.5 + 0.2, abs=0.01)
-    assert figures["switch_vgd_max_v"] == pytest.approx(1.6, abs=0.01)
-    assert figures["switch_node_min_v"] == pytest.approx(0.0, abs=1e-9)
+    assert figures["switch_off_vgd_max_v"] == pytest.approx(1.6, abs=0.01)
+    assert figures["switch_on_vgs_max_v"] == pytest.approx(1.85, abs=0.01)
+    assert figures["switch_node_min_v"] == pytest.approx(-0.05, abs=0.002)
 
 
 def test_stress_sign_does_not_hide_a_negative_voltage():
@@ -464,3 +468,15 @@ def test_phase_margin_needs_a_crossing():
     frequencies = [10 ** (3 + k / 50) for k in range(100)]
     with pytest.raises(measure.MeasureError):
         measure.phase_margin(frequencies, two_pole(frequencies, 0.5, 1e6, 50e6))
+
+
+def test_worst_stress_in_either_order():
+    first = {"pair_vgs_max_v": 1.2, "switch_off_vgd_max_v": 1.5, "switch_on_vgs_max_v": 1.9,
+             "switch_node_min_v": 0.1}
+    second = {"pair_vgs_max_v": 1.6, "switch_off_vgd_max_v": 1.1, "switch_node_min_v": -0.1}
+    for order in ([first, second], [second, first]):
+        figures = measure.worst(order)
+        assert figures["pair_vgs_max_v"] == 1.6
+        assert figures["switch_off_vgd_max_v"] == 1.5
+        assert figures["switch_node_min_v"] == -0.1
+        assert figures["oxide_max_v"] == 1.6
