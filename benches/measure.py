@@ -402,6 +402,8 @@ def bench_tune(folder):
     if len(results) != 24:
         raise MeasureError(f"{len(results)} tuning runs found, need 24")
     figures = bands(results)
+    figures["amp_code0_high_v"] = results[(0, 1.1)][1]
+    figures["amp_code7_low_v"] = results[(7, 0.1)][1]
     figures.update(worst(stresses))
     off, on = runs(folder, "admittance_off"), runs(folder, "admittance_on")
     if set(off) != set(on) or len(on) != 24:

@@ -5,7 +5,7 @@ The plan was reviewed before design work by reviewers who had no part in it and 
 requirements and the plan. They worked concrete cases by hand, and one of them also ran a trial
 netlist of the plan (not a project netlist) at tt. A second reading of the plan added case 14.
 Each finding below was fixed in the plan, and the table names the bench, row or run that now
-covers it. Figures quoted here come from the schematic runs listed in ``doc/results.rst``.
+covers it. Figures quoted here come from the schematic runs in the results table of the README.
 
 .. list-table::
    :header-rows: 1
@@ -29,9 +29,9 @@ covers it. Figures quoted here come from the schematic runs listed in ``doc/resu
      - With m = n k of 0.41 the sources reach -0.34 to -0.38 V at fast, past the -0.3 V row.
      - high
      - m of about 0.25 (0.248 measured).
-     - Row ``source_swing`` at fast (``tune`` bench, all 24 states). The ratio of the fast
-       code-0 amplitude to the slow code-7 amplitude is read from the ``tune`` runs of both
-       corners.
+     - Row ``source_swing`` at fast (``tune`` bench, all 24 states). The ``tune`` bench prints
+       the code-0 amplitude at Vtune 1.1 V and the code-7 amplitude at 0.1 V at every corner,
+       whose ratio across fast and slow is the case's figure.
    * - 3
      - MIM capacitance moves +15/-14% and n+ junctions +15/-16% between corners, so a span of
        2.29 to 2.60 GHz at tt misses the band at slow or fast.
@@ -47,9 +47,8 @@ covers it. Figures quoted here come from the schematic runs listed in ``doc/resu
      - ``vbias`` is held on a bypass capacitor while en is low and only the far end of the gate
        resistors is switched, with about 1 ns of settling. The seed is a 20 ps differential
        current pulse into the tank at en, sized for 1 mV, from the en-low operating point.
-     - ``startup`` bench prints ``first_peak_mv``, ``seed_min_uv`` and ``seed_min_ns``. The
-       comparison of t90 at 4 ps and 2 ps maximum step is not run yet and stands in
-       ``signoff/pending``.
+     - ``startup`` bench prints ``first_peak_mv``, ``seed_min_uv`` and ``seed_min_ns``.
+       ``make startup-step`` compares t90 at 4 ps and 2 ps maximum step, recorded in the README.
    * - 5
      - A sample that never starts passes the start-up row, because 90% of its own ring-down is
        reached at once.
@@ -109,8 +108,8 @@ covers it. Figures quoted here come from the schematic runs listed in ``doc/resu
      - medium
      - Leads are part of ``alcora_xfmr``. The core's wire loads are one instance whose
        subcircuit comes from ``spice.include``.
-     - ``xfmr`` bench prints ``lead_ph``. The vco run at tt with and without the leads is not
-       recorded yet and stands in ``signoff/pending``.
+     - ``xfmr`` bench prints ``lead_ph``. ``make lead-effect`` runs the ``vco`` bench at tt with
+       and without the leads, recorded in the README.
    * - 13
      - With no decoupling inside the IP, a 10 kohm loop-filter source lets vtune ripple by
        hundreds of mV.
