@@ -2,40 +2,9 @@ alcora whole circuit, band code 3, vtune 0.6 V, en at 2 ns
 .include $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 .include $ROOT/spice/alcora_vco.spice
 
-.param seed_ua=36
-
-* supplies, the flip-flops on their own rail so that only the ip is counted
-vvdd vdd 0 {vdd}
-vvbuf vbuf 0 {vbuf}
-vvff vff 0 {vbuf}
-
-* controls from 1.8 V cmos drivers
-ven en_drive 0 pulse(0 {vbuf} 2n 100p 100p 1 2)
-ren en_drive en 500
-vband0 band0_drive 0 {vbuf}
-rband0 band0_drive band0 1k
-vband1 band1_drive 0 {vbuf}
-rband1 band1_drive band1 1k
-vband2 band2_drive 0 0
-rband2 band2_drive band2 1k
-
-* loop filter output
-vvtune vtune_drive 0 0.6
-rvtune vtune_drive vtune 10k
-
-* reference current from the synthesizer, 1 Mohm output resistance
-iiref vbuf iref 50u
-riref vbuf iref 1meg
-ciref iref 0 200f
-
-xvco vdd vbuf 0 en band0 band1 band2 vtune iref clk_p clk_n alcora_vco
-
-* flip-flop clock pins
-xff_p clk_p 0 0 0 vff vff q_p sky130_fd_sc_hd__dfxtp_1
-xff_n clk_n 0 0 0 vff vff q_n sky130_fd_sc_hd__dfxtp_1
-
-* 1 mV differential seed at en: 36 uA for 20 ps on about 1.4 pF a side
-iseed xvco.tank_n xvco.tank_p pulse(0 {seed_ua*1u} 2n 5p 5p 15p 1)
+* 1 mV seed: 36 uA for 20 ps on about 1.4 pF a side
+.param code=3 vt=0.6 enabled=0 seed_ua=36
+.include $ROOT/benches/fixture.inc
 
 .control
 set num_threads=1

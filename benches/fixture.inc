@@ -1,0 +1,38 @@
+* shared testbench around alcora_vco: sources, drivers and flip-flop loads
+* each deck sets code, vt, enabled and seed_ua before including it
+
+* supplies, the flip-flops on their own rail so that only the ip is counted
+vvdd vdd 0 {vdd}
+vvbuf vbuf 0 {vbuf}
+vvff vff 0 {vbuf}
+
+* controls from 1.8 V cmos drivers, en rising at 2 ns unless held high
+ven en_drive 0 pulse({enabled*vbuf} {vbuf} 2n 100p 100p 1 2)
+ren en_drive en 500
+vband0 band0_drive 0 {vbuf*(code-2*floor(code/2))}
+rband0 band0_drive band0 1k
+vband1 band1_drive 0 {vbuf*(floor(code/2)-2*floor(code/4))}
+rband1 band1_drive band1 1k
+vband2 band2_drive 0 {vbuf*floor(code/4)}
+rband2 band2_drive band2 1k
+
+* loop filter output
+vvtune vtune_drive 0 {vt}
+rvtune vtune_drive vtune 10k
+
+* reference current from the synthesizer, 1 Mohm output resistance
+iiref vbuf iref 50u
+riref vbuf iref 1meg
+ciref iref 0 200f
+
+xvco vdd vbuf 0 en band0 band1 band2 vtune iref clk_p clk_n alcora_vco
+
+* flip-flop clock pins
+xff_p clk_p 0 0 0 vff vff q_p sky130_fd_sc_hd__dfxtp_1
+xff_n clk_n 0 0 0 vff vff q_n sky130_fd_sc_hd__dfxtp_1
+
+* differential seed into the tank at en, 20 ps long
+iseed xvco.tank_n xvco.tank_p pulse(0 {seed_ua*1u} 2n 5p 5p 15p 1)
+
+* differential test current for the tank admittance
+itest xvco.tank_n xvco.tank_p dc 0 ac 1
