@@ -1,6 +1,6 @@
 CONFIG := signoff/alcora.toml
 CORNERS := tt slow fast
-BENCHES := xfmr tank buffer bias vco tune startup noise sweep
+BENCHES := xfmr buffer bias vco tune startup noise sweep
 COPY = rm -rf $(1) && mkdir -p $(1) && git ls-files | tar -cT - | tar -xC $(1)
 
 .PHONY: test typical signoff sweep startup-step lead-effect

@@ -10,6 +10,7 @@ BOLTZMANN = 1.380649e-23
 FAIL_HIGH = 999.0
 FAIL_LOW = -999.0
 SWITCH_ON_V = 0.9
+SEED_LEAD = 150e-12
 MIN_CYCLES = 50
 
 
@@ -166,6 +167,17 @@ class Integral:
         return (self.at(stop) - self.at(start)) / (stop - start)
 
 
+def first_lobe(time, value, start, floor=1e-6):
+    """Largest |value| over the first half cycle after start that rises above floor volts."""
+    begin = next((i for i, t in enumerate(time) if t >= start and abs(value[i]) > floor), None)
+    if begin is None:
+        raise MeasureError("no seed above the floor")
+    end = begin
+    while end < len(value) and (value[end] >= 0) == (value[begin] >= 0):
+        end += 1
+    return max(abs(v) for v in value[begin:end])
+
+
 def startup(time, differential, t_enable, settle=20e-9, drift=0.02, least=0.5):
     """Start-up figures of a record of the differential tank voltage.
 
@@ -185,7 +197,7 @@ def startup(time, differential, t_enable, settle=20e-9, drift=0.02, least=0.5):
     final = settled_peak(end - settle, end)
     before = settled_peak(end - 2 * settle, end - settle)
     settled = final >= least and abs(final - before) <= drift * final
-    first = envelope[0]
+    first = first_lobe(time, differential, t_enable - SEED_LEAD)
     reach = next((t for t, h in envelope if h >= 0.9 * final), None)
     rising = [(t, h) for t, h in envelope if reach is None or t <= reach]
     lowest = min(rising, key=lambda point: point[1])
@@ -193,7 +205,7 @@ def startup(time, differential, t_enable, settle=20e-9, drift=0.02, least=0.5):
         "t90_ns": (reach - t_enable) * 1e9 if settled and reach is not None else FAIL_HIGH,
         "amp_final_v": final,
         "amp_drift_pct": 100.0 * (final - before) / final if final > 0 else FAIL_HIGH,
-        "first_peak_mv": first[1] * 1e3,
+        "first_peak_mv": first * 1e3,
         "seed_min_uv": lowest[1] * 1e6,
         "seed_min_ns": (lowest[0] - t_enable) * 1e9,
     }
@@ -502,6 +514,43 @@ def bench_buffer(folder):
     }
 
 
+def winding(table, name, frequency):
+    """Complex value of the pair of columns NAME_re, NAME_im at frequency."""
+    axis = column(table, "frequency")
+    return complex(interpolate(axis, column(table, name + "_re"), frequency),
+                   interpolate(axis, column(table, name + "_im"), frequency))
+
+
+def self_resonance(frequency, reactance):
+    """First frequency where an inductive reactance falls through zero, or None."""
+    for i in range(1, len(frequency)):
+        if reactance[i - 1] > 0 >= reactance[i]:
+            fraction = reactance[i - 1] / (reactance[i - 1] - reactance[i])
+            return frequency[i - 1] + fraction * (frequency[i] - frequency[i - 1])
+    return None
+
+
+def bench_xfmr(folder, carrier=2.44e9):
+    table = read_table(os.path.join(folder, "carrier.dat"))
+    omega = 2 * math.pi * carrier
+    primary, secondary = winding(table, "primary", carrier), winding(table, "secondary", carrier)
+    short, lead = winding(table, "short", carrier), winding(table, "lead", carrier)
+    if primary.real <= 0 or secondary.real <= 0 or primary.imag <= 0:
+        raise MeasureError("a winding is not a lossy inductor at the carrier")
+    sweep = read_table(os.path.join(folder, "sweep.dat"))
+    resonance = self_resonance(column(sweep, "frequency"), column(sweep, "primary_im"))
+    return {
+        "q_primary": primary.imag / primary.real,
+        "q_secondary": secondary.imag / secondary.real,
+        "l_primary_nh": primary.imag / omega * 1e9,
+        "l_secondary_nh": secondary.imag / omega * 1e9,
+        "ratio_sp": winding(table, "ratio", carrier).real,
+        "k_coupling": math.sqrt(1 - short.imag / primary.imag),
+        "lead_ph": lead.imag / omega * 1e12,
+        "srf_ghz": resonance * 1e-9 if resonance else column(sweep, "frequency")[-1] * 1e-9,
+    }
+
+
 def bench_sweep(folder):
     points = sorted((key[0], oscillation(table, name)[0]) for key, (name, table) in runs(folder, "sweep").items())
     if len(points) != 11:
@@ -521,13 +570,14 @@ FAILING = {
     "sweep": {"kvco_min_mhz_v": FAIL_LOW},
     "bias": {"loop_gain": 0.0},
     "buffer": {"settle_ns": FAIL_HIGH, "loop_pm_deg": FAIL_LOW, "duty_pct": 0.0},
+    "xfmr": {"q_primary": 0.0, "q_secondary": 0.0, "ratio_sp": 0.0},
     "tune": {"f_low_ghz": FAIL_HIGH, "f_high_ghz": 0.0, "overlap_min_mhz": FAIL_LOW,
              "amp_min_v": 0.0, "vs_min_v": FAIL_LOW, "loop_gain_min": 0.0,
              "oxide_max_v": FAIL_HIGH},
 }
 BENCHES = {"vco": bench_vco, "startup": bench_startup, "tune": bench_tune, "noise": bench_noise,
            "sweep": bench_sweep, "bias": bench_bias,
-           "buffer": bench_buffer}
+           "buffer": bench_buffer, "xfmr": bench_xfmr}
 
 
 def main(argv):

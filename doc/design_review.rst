@@ -47,7 +47,10 @@ covers it. Figures quoted here come from the schematic runs in the results table
      - ``vbias`` is held on a bypass capacitor while en is low and only the far end of the gate
        resistors is switched, with about 1 ns of settling. The seed is a 20 ps differential
        current pulse into the tank at en, sized for 1 mV, from the en-low operating point.
-     - ``startup`` bench prints ``first_peak_mv``, ``seed_min_uv`` and ``seed_min_ns``.
+     - ``startup`` bench prints ``first_peak_mv``, ``seed_min_uv`` and ``seed_min_ns``. The
+       first peak is 1.01 mV at slow. The seed left is about 100 uV at 3.4 to 3.9 ns in most
+       samples, and falls to 0.8 uV in one, where the enable edge's own mismatch kick cancels
+       the seed for a moment (see the README).
        ``make startup-step`` compares t90 at 4 ps and 2 ps maximum step, recorded in the README.
    * - 5
      - A sample that never starts passes the start-up row, because 90% of its own ring-down is

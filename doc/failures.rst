@@ -21,6 +21,14 @@ The start-up seed was first sized as 71 uA for 20 ps, and the first peak after i
 the differential step is 2 I t / C. The seed is now 44 uA for code 7 (about 1.75 pF a side) in
 the ``startup`` bench and 36 uA for code 3 in the ``vco`` bench.
 
+First peak read half a cycle late
+---------------------------------
+
+The first peak after the seed read 0.78 to 0.89 mV in the 20 samples at slow, against the 1 mV
+that the seed puts on the tank. The peak search skips the half cycle in which it starts, so it
+reported the second lobe, one half cycle of ring-down later. The first peak is now the largest
+value of the first half cycle that rises above 1 uV, from 150 ps before en, and reads 1.01 mV.
+
 Start-up figure voided by a dead tank
 -------------------------------------
 

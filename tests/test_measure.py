@@ -140,10 +140,22 @@ def test_startup_reaches_ninety_percent():
     expected = t_turn + 1.5e-9 * math.log(9 * 1.2 / low) - 2e-9
     assert result["t90_ns"] == pytest.approx(expected * 1e9, abs=0.5)
     assert result["amp_final_v"] == pytest.approx(1.2, rel=1e-3)
-    # first whole half cycle peaks half a period after the seed
-    assert result["first_peak_mv"] == pytest.approx(math.exp(-1 / (2 * 2.4e9) / 1e-9), rel=0.01)
+    assert result["first_peak_mv"] == pytest.approx(1.0, rel=0.01)
     assert result["seed_min_uv"] == pytest.approx(low * 1e6, rel=0.1)
     assert result["seed_min_ns"] == pytest.approx(3.0, abs=0.3)
+
+
+def test_first_lobe_of_a_seed_before_enable():
+    time, value = sampled(lambda t: 2e-3 * math.exp(-(t - 1.95e-9) / 1e-9) * math.cos(2 * math.pi * 2.4e9 * (t - 1.95e-9))
+                          if t > 1.95e-9 else 1e-15 * (-1) ** int(t / 4e-12), 5e-9)
+    assert measure.first_lobe(time, value, 2e-9 - 150e-12) == pytest.approx(2e-3, rel=0.01)
+    assert measure.first_lobe(time, [-v for v in value], 2e-9 - 150e-12) == pytest.approx(2e-3, rel=0.01)
+
+
+def test_first_lobe_without_a_seed_fails():
+    time, value = sampled(lambda t: 1e-12, 5e-9)
+    with pytest.raises(measure.MeasureError):
+        measure.first_lobe(time, value, 1e-9)
 
 
 def test_startup_slower_growth_is_later():
@@ -480,3 +492,64 @@ def test_worst_stress_in_either_order():
         assert figures["switch_off_vgd_max_v"] == 1.5
         assert figures["switch_node_min_v"] == -0.1
         assert figures["oxide_max_v"] == 1.6
+
+
+# transformer
+
+def coupled(frequencies, primary, secondary, k, resistance_p, resistance_s, sign=1):
+    """Columns of the xfmr bench for two coupled lossy inductors, as written by its deck."""
+    mutual = sign * k * math.sqrt(abs(primary * secondary))
+    columns = {name: [] for name in ("primary_re", "primary_im", "secondary_re", "secondary_im",
+                                     "short_re", "short_im", "lead_re", "lead_im", "ratio_re", "ratio_im")}
+    for f in frequencies:
+        w = 2 * math.pi * f
+        zp = complex(resistance_p, w * primary)
+        zs = complex(resistance_s, w * secondary)
+        zm = complex(0, w * mutual)
+        values = {"primary": zp, "secondary": zs, "short": zp - zm * zm / zs,
+                  "lead": complex(0.1, w * 50e-12), "ratio": zm / zp}
+        for name, value in values.items():
+            columns[name + "_re"].append(value.real)
+            columns[name + "_im"].append(value.imag)
+    return columns
+
+
+def write_xfmr(folder, columns, frequencies):
+    names = ["frequency"] + list(columns)
+    write_table(str(folder / "carrier.dat"), names, [frequencies] + list(columns.values()))
+    sweep = [1e8 * 10 ** (k / 100) for k in range(231)]
+    reactance = [2 * math.pi * f * 6e-9 * (1 - (f / 18e9) ** 2) for f in sweep]
+    write_table(str(folder / "sweep.dat"), ["frequency", "primary_re", "primary_im"],
+                [sweep, [1.0] * len(sweep), reactance])
+
+
+def test_xfmr_figures_of_known_windings(tmp_path):
+    frequencies = [2.43e9, 2.44e9, 2.45e9]
+    w = 2 * math.pi * 2.44e9
+    columns = coupled(frequencies, 6e-9, 0.78e-9, 0.7, w * 6e-9 / 10, w * 0.78e-9 / 8, 1)
+    write_xfmr(tmp_path, columns, frequencies)
+    figures = measure.bench_xfmr(str(tmp_path))
+    assert figures["q_primary"] == pytest.approx(10.0, rel=1e-6)
+    assert figures["q_secondary"] == pytest.approx(8.0, rel=1e-6)
+    assert figures["l_primary_nh"] == pytest.approx(6.0, rel=1e-6)
+    assert figures["l_secondary_nh"] == pytest.approx(0.78, rel=1e-6)
+    assert figures["lead_ph"] == pytest.approx(50.0, rel=1e-6)
+    assert figures["srf_ghz"] == pytest.approx(18.0, rel=2e-3)
+    n = math.sqrt(0.78 / 6)
+    assert figures["ratio_sp"] == pytest.approx(0.7 * n, rel=0.02)
+    assert 0.6 < figures["k_coupling"] < 0.75
+
+
+def test_xfmr_ratio_keeps_the_dot_sign(tmp_path):
+    frequencies = [2.43e9, 2.44e9, 2.45e9]
+    columns = coupled(frequencies, 6e-9, 0.78e-9, 0.7, 9.2, 1.2, -1)
+    write_xfmr(tmp_path, columns, frequencies)
+    assert measure.bench_xfmr(str(tmp_path))["ratio_sp"] < -0.2
+
+
+def test_xfmr_capacitive_winding_fails(tmp_path):
+    frequencies = [2.43e9, 2.44e9, 2.45e9]
+    columns = coupled(frequencies, -6e-9, 0.78e-9, 0.0, 9.2, 1.2)
+    write_xfmr(tmp_path, columns, frequencies)
+    with pytest.raises(measure.MeasureError):
+        measure.bench_xfmr(str(tmp_path))

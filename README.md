@@ -89,6 +89,15 @@ taken from `.noise` at the bias point, referred to a current across the tank, an
 the loaded tank's Q and its power in Leeson's formula. Rows still open are listed in
 `signoff/pending`, which CI prints.
 
+The start-up testbench seeds the tank with a 20 ps differential current pulse at en, from the
+en-low operating point, and the first half cycle after it peaks at 1.01 mV at slow. In the
+nominal run at 0.45 V the envelope stops falling 3.7 ns after en with 111 uV left. In the 20
+mismatch samples the envelope minimum lies between 2.2 and 6.1 ns after en and between 0.8 and
+106 uV, because the mismatch of the enable edge gives a differential kick of its own, which can
+cancel the seed for a moment. Every sample still reaches 90% within 12.2 to 15.5 ns. At each
+corner the tune testbench prints the code-0 amplitude at Vtune 1.1 V and the code-7 amplitude at
+0.1 V. The fast code-0 amplitude (1.64 V) is 1.23 times the slow code-7 amplitude (1.33 V).
+
 Two further runs were recorded once. `make startup-step` gave t90 of 14.785 and 15.493 ns at a
 4 ps maximum step and 14.782 and 15.490 ns at 2 ps, for the same two samples at slow.
 `make lead-effect` gave 2.4363 GHz at tt with the transformer's leads and 2.4554 GHz with them
@@ -115,7 +124,7 @@ and the tests with
 `bash .ci/run` installs what is missing, runs the tests and then `signoff run` on each
 configuration in `signoff/`, as CI does.
 
-## Layout of the repository
+## Repository
 
 | Path | Contents |
 |---|---|
