@@ -21,8 +21,9 @@ def test_unbiased_pair_prints_a_failing_t90(tmp_path):
          "--out", str(tmp_path / "out")],
         cwd=copy, capture_output=True, text=True, timeout=900)
     printed = run.stdout + run.stderr
-    values = [float(v) for v in re.findall(r"t90_ns=([-+0-9.eE]+)", printed)]
+    values = [float(part) for found in re.findall(r"t90_ns=([^,(\s]+)", printed) for part in found.split("..")]
     assert values, printed
     assert all(value >= 999 for value in values), printed
-    amplitudes = [float(v) for v in re.findall(r"amp_final_v=([-+0-9.eE]+)", printed)]
+    amplitudes = [float(part) for found in re.findall(r"amp_final_v=([^,(\s]+)", printed)
+                  for part in found.split("..")]
     assert amplitudes and max(amplitudes) < 0.01, printed
