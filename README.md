@@ -76,7 +76,7 @@ extracted layout or from the model, which are not built yet.
 | least small-signal loop gain of 24 states | at least 2 | 2.98 | 3.19 | 2.62 | tune |
 | largest oxide voltage, pair, varactors, off switches (V) | at most 1.8 | 1.74 | 1.74 | 1.75 | tune |
 | start-up to 90%, 20 mismatch samples (ns) | at most 250 at slow | | 12.2 to 15.5 | | startup |
-| start-up at 0.45 V, stretch (ns) | at most 250 | | 13.9 | | startup |
+| start-up at 0.45 V, stretch (ns) | at most 250 | 12.3 | 13.9 | 12.1 | startup |
 | buffer bias settling (ns) | at most 250 | 33 | 37 | 26 | buffer |
 | buffer self-bias phase margin (deg) | at least 60 | 92 | 73 | 96 | buffer |
 | transformer Q, primary and secondary | 9.5 to 10.5 at tt | 9.99, 10.00 | 11.09, 11.14 | 8.63, 8.61 | xfmr |
