@@ -1,5 +1,4 @@
 CONFIG := signoff/alcora.toml
-CORNERS := tt slow fast
 BENCHES := xfmr buffer bias vco tune startup noise sweep
 COPY = rm -rf $(1) && mkdir -p $(1) && git ls-files | tar -cT - | tar -xC $(1)
 

@@ -132,8 +132,11 @@ def mean(values):
     return sum(values) / len(values)
 
 
-def mean_peak(envelope, start, stop):
-    return mean(height for t, height in envelope if start <= t <= stop)
+def mean_peak(envelope, start, stop, empty=None):
+    heights = [height for t, height in envelope if start <= t <= stop]
+    if not heights and empty is not None:
+        return empty
+    return mean(heights)
 
 
 def average(time, value, start, stop):
@@ -191,11 +194,8 @@ def startup(time, differential, t_enable, settle=20e-9, drift=0.02, least=0.5):
     end = time[-1]
 
     # a ring-down that reaches the solver's floor leaves no peaks, which is an amplitude of zero
-    def settled_peak(start, stop):
-        heights = [h for t, h in envelope if start <= t <= stop]
-        return sum(heights) / len(heights) if heights else 0.0
-    final = settled_peak(end - settle, end)
-    before = settled_peak(end - 2 * settle, end - settle)
+    final = mean_peak(envelope, end - settle, end, empty=0.0)
+    before = mean_peak(envelope, end - 2 * settle, end - settle, empty=0.0)
     settled = final >= least and abs(final - before) <= drift * final
     first = first_lobe(time, differential, t_enable - SEED_LEAD)
     reach = next((t for t, h in envelope if h >= 0.9 * final), None)
@@ -219,36 +219,33 @@ def loop_gain(frequency, z_off, z_on):
     conductance over the conductance of the rest, where the imaginary part of the enabled
     admittance rises through zero.
     """
-    y_off = [1 / z for z in z_off]
     y_on = [1 / z for z in z_on]
-    for i in range(1, len(frequency)):
-        before, after = y_on[i - 1].imag, y_on[i].imag
-        if before < 0 <= after:
-            fraction = before / (before - after)
-            def at(values):
-                return values[i - 1].real + fraction * (values[i].real - values[i - 1].real)
-            loss = at(y_off)
-            if loss <= 0:
-                raise MeasureError("the disabled tank has no loss")
-            return 1 - at(y_on) / loss, frequency[i - 1] + fraction * (frequency[i] - frequency[i - 1])
-    raise MeasureError("no resonance in the sweep")
+    f0 = resonant_frequency(frequency, y_on)
+    loss = interpolate(frequency, [(1 / z).real for z in z_off], f0)
+    if loss <= 0:
+        raise MeasureError("the disabled tank has no loss")
+    return 1 - interpolate(frequency, [y.real for y in y_on], f0) / loss, f0
+
+
+def resonant_frequency(frequency, admittance):
+    """First frequency where the susceptance rises through zero."""
+    found = crossings(frequency, [y.imag for y in admittance], 0.0, True)
+    if not found:
+        raise MeasureError("no resonance in the sweep")
+    return found[0]
 
 
 def resonance(frequency, z):
     """Resonance, conductance and loaded Q of a parallel tank from its impedance sweep."""
     y = [1 / value for value in z]
-    for i in range(1, len(frequency) - 1):
-        before, after = y[i - 1].imag, y[i].imag
-        if before < 0 <= after:
-            fraction = before / (before - after)
-            f0 = frequency[i - 1] + fraction * (frequency[i] - frequency[i - 1])
-            conductance = y[i - 1].real + fraction * (y[i].real - y[i - 1].real)
-            slope = (y[i + 1].imag - y[i - 2].imag) / (frequency[i + 1] - frequency[i - 2]) if i > 1 \
-                else (y[i].imag - y[i - 1].imag) / (frequency[i] - frequency[i - 1])
-            if conductance <= 0:
-                raise MeasureError("the tank has no loss")
-            return f0, conductance, f0 * slope / (2 * conductance)
-    raise MeasureError("no resonance in the sweep")
+    f0 = resonant_frequency(frequency, y)
+    conductance = interpolate(frequency, [value.real for value in y], f0)
+    if conductance <= 0:
+        raise MeasureError("the tank has no loss")
+    i = next(k for k in range(1, len(frequency)) if frequency[k] >= f0)
+    low, high = max(i - 2, 0), min(i + 1, len(frequency) - 1)
+    slope = (y[high].imag - y[low].imag) / (frequency[high] - frequency[low])
+    return f0, conductance, f0 * slope / (2 * conductance)
 
 
 def interpolate(x, y, at):
