@@ -1,19 +1,27 @@
 CONFIG := signoff/alcora.toml
+PDK_ROOT ?= /opt/pdk
 BENCHES := xfmr buffer bias vco tune startup noise sweep
 COPY = rm -rf $(1) && mkdir -p $(1) && git ls-files | tar -cT - | tar -xC $(1)
 
-.PHONY: test typical signoff sweep startup-step lead-effect
+.PHONY: test typical signoff sweep startup-step lead-effect crossings layout layout-png
 
+# pytest is fetched on first use, because a fresh machine lacks it
 test:
+	python3 -c 'import pytest' 2>/dev/null || python3 -m pip install -q --disable-pip-version-check --root-user-action=ignore pytest
 	python3 -m pytest -q tests
 
 # whole circuit at typical, every bench
-typical:
+typical: layout
 	@for bench in $(BENCHES); do signoff sim $(CONFIG) $$bench --corner tt || exit 1; done
 
 # code 3 over vtune 0.1 to 1.1 V at each corner
 sweep:
 	signoff sim $(CONFIG) sweep --corner tt,slow,fast --out build/sweep
+
+# each block's shortest bench at the crossings of process, supply, temperature and passives
+CROSSINGS := fast_hot_low,fast_cold_high,slow_hot,slow_passives_low,fast_passives_high
+crossings:
+	signoff sim benches/crossings.toml xfmr buffer bias vco tune startup --corner $(CROSSINGS) --samples 0 --out build/crossings
 
 # t90 at a 4 ps and a 2 ps maximum step, same two mismatch samples at slow
 startup-step:
@@ -21,6 +29,7 @@ startup-step:
 	sed -i 's/^tran 4p 402n 0 4p/tran 2p 402n 0 2p/' build/copy/step/benches/startup.sp
 	grep -q '^tran 2p 402n 0 2p' build/copy/step/benches/startup.sp
 	signoff sim $(CONFIG) startup --corner slow --samples 2 --out build/step_4ps
+	$(MAKE) -C build/copy/step layout
 	cd build/copy/step && signoff sim $(CONFIG) startup --corner slow --samples 2 --out ../../step_2ps
 
 # clock at tt with the transformer's leads and with them shorted
@@ -28,8 +37,18 @@ lead-effect:
 	$(call COPY,build/copy/lead)
 	sed -i 's/^\(l\(drain\|source\)_[pn] [a-z_]* [a-z_]*\) 50p/\1 1f/' build/copy/lead/spice/alcora_xfmr.spice
 	test $$(grep -c ' 1f$$' build/copy/lead/spice/alcora_xfmr.spice) -eq 4
-	signoff sim $(CONFIG) vco --corner tt --out build/lead_with
-	cd build/copy/lead && signoff sim $(CONFIG) vco --corner tt --out ../../lead_without
+	signoff sim $(CONFIG) vco --corner tt --samples 0 --out build/lead_with
+	$(MAKE) -C build/copy/lead layout
+	cd build/copy/lead && signoff sim $(CONFIG) vco --corner tt --samples 0 --out ../../lead_without
 
 signoff:
 	signoff run $(CONFIG)
+
+# the core cell, drawn by Magic from the kit's generators into build/layout/alcora_core.gds
+layout:
+	rm -f build/layout/alcora_core.gds
+	magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc layout/alcora_core.tcl </dev/null
+	test -s build/layout/alcora_core.gds
+
+layout-png: layout
+	klayout -zz -r layout/png.py -rd gds=build/layout/alcora_core.gds -rd png=doc/alcora_core_layout.png

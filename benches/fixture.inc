@@ -1,10 +1,11 @@
 * shared testbench around alcora_vco: sources, drivers and flip-flop loads
-* each deck sets code, vt, enabled and seed_ua before including it
+* each deck sets code, vt, enabled, seed_ua and cold before including it
 
-* supplies, the flip-flops on their own rail so that only the ip is counted
+* supplies; the flip-flops and the reference have rails of their own, so the ip rails carry the ip alone
 vvdd vdd 0 {vdd}
 vvbuf vbuf 0 {vbuf}
 vvff vff 0 {vbuf}
+vvref vref 0 {vbuf}
 
 * controls from 1.8 V cmos drivers, en rising at 2 ns unless held high
 ven en_drive 0 pulse({enabled*vbuf} {vbuf} 2n 100p 100p 1 2)
@@ -21,8 +22,9 @@ vvtune vtune_drive 0 {vt}
 rvtune vtune_drive vtune 10k
 
 * reference current from the synthesizer, 1 Mohm output resistance
-iiref vbuf iref 50u
-riref vbuf iref 1meg
+* with cold=1 it rises with en instead of flowing from the start
+iiref vref iref pwl(0 {50u*(1-cold)} 2n {50u*(1-cold)} 2.1n 50u)
+riref vref iref 1meg
 ciref iref 0 200f
 
 xvco vdd vbuf 0 en band0 band1 band2 vtune iref clk_p clk_n alcora_vco

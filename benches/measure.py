@@ -12,6 +12,8 @@ FAIL_LOW = -999.0
 SWITCH_ON_V = 0.9
 SEED_LEAD = 150e-12
 MIN_CYCLES = 50
+DISABLED_WINDOW = 1.5e-9
+EDGE_GUARD = 0.2e-9
 
 
 class MeasureError(Exception):
@@ -322,7 +324,17 @@ def bench_vco(folder):
                               + window(time, column(table, "src_n"), first, last))
     ripple = window(time, column(table, "vtune_int"), first, last)
     figures["vtune_ripple_mv"] = (max(ripple) - min(ripple)) * 1e3
+    before = t_enable - DISABLED_WINDOW
+    if before < time[0]:
+        raise MeasureError("the record starts too close to enable for the disabled currents")
+    figures["i_vdd_off_ua"] = average(time, column(table, "i_vdd"), before, t_enable - EDGE_GUARD) * 1e6
+    figures["i_vbuf_off_ua"] = average(time, column(table, "i_vbuf"), before, t_enable - EDGE_GUARD) * 1e6
     return figures
+
+
+def bench_core(folder):
+    frequency, amplitude, lowest = oscillation(read_table(os.path.join(folder, "core.dat")), "core")
+    return {"f_ghz": frequency, "amp_v": amplitude, "vs_min_v": lowest}
 
 
 def bench_startup(folder):
@@ -359,15 +371,20 @@ TERMINALS = {
 
 
 def stress(table):
-    """Largest |Vgs| and |Vgd| of each kind of device, and the lowest switch node voltage.
+    """Largest |Vgs| and |Vgd| of each kind of device, and the lowest switch node voltage, over
+    the second half of a run.
 
-    A bank switch whose gate sits high is on, with the buffer rail across its oxide by design,
-    so on and off switches are reported apart.
+    The first half holds the bench's kick, a 36 mA pulse that no state of the circuit makes, so
+    it is left out as it is for the frequency. A bank switch whose gate sits high is on, with the
+    buffer rail across its oxide by design, so on and off switches are reported apart.
     """
+    time = column(table, "time")
+    start = time[-1] / 2
+    steady = {name: window(time, values, start, time[-1]) for name, values in table.items()}
     figures = {}
     for kind, devices in TERMINALS.items():
         for gate, source, drain in devices:
-            g, s, d = column(table, gate), column(table, source), column(table, drain)
+            g, s, d = column(steady, gate), column(steady, source), column(steady, drain)
             name = kind
             if kind == "switch":
                 name = "switch_on" if sum(g) / len(g) > SWITCH_ON_V else "switch_off"
@@ -376,7 +393,7 @@ def stress(table):
             for suffix, value in (("vgs", gate_source), ("vgd", gate_drain)):
                 key = f"{name}_{suffix}_max_v"
                 figures[key] = max(figures.get(key, 0.0), value)
-    figures["switch_node_min_v"] = min(min(column(table, name)) for name in
+    figures["switch_node_min_v"] = min(min(column(steady, name)) for name in
                                        ("switch0_a", "switch0_b", "switch3_a", "switch3_b"))
     return figures
 
@@ -561,6 +578,7 @@ def bench_sweep(folder):
 
 
 FAILING = {
+    "core": {"f_ghz": 0.0},
     "vco": {"clk_ghz": 0.0, "duty_pct": 0.0, "power_mw": FAIL_HIGH},
     "startup": {"t90_ns": FAIL_HIGH},
     "noise": {"pn_1mhz_dbc": FAIL_HIGH},
@@ -572,7 +590,7 @@ FAILING = {
              "amp_min_v": 0.0, "vs_min_v": FAIL_LOW, "loop_gain_min": 0.0,
              "oxide_max_v": FAIL_HIGH},
 }
-BENCHES = {"vco": bench_vco, "startup": bench_startup, "tune": bench_tune, "noise": bench_noise,
+BENCHES = {"core": bench_core, "vco": bench_vco, "startup": bench_startup, "tune": bench_tune, "noise": bench_noise,
            "sweep": bench_sweep, "bias": bench_bias,
            "buffer": bench_buffer, "xfmr": bench_xfmr}
 

@@ -3,7 +3,7 @@ alcora phase noise estimate, band code 3, vtune 0.6 V
 .include $ROOT/spice/alcora_vco.spice
 
 * kick near full amplitude, about 1 V differential
-.param code=3 vt=0.6 enabled=0 seed_ua=36000
+.param code=3 vt=0.6 enabled=0 seed_ua=36000 cold=0
 .include $ROOT/benches/fixture.inc
 
 .control

@@ -3,7 +3,7 @@ alcora start-up from a 1 mV tank imbalance, band code 7, vtune 0.1 V
 .include $ROOT/spice/alcora_vco.spice
 
 * 1 mV seed: 44 uA for 20 ps on about 1.75 pF a side at code 7
-.param code=7 vt=0.1 enabled=0 seed_ua=44
+.param code=7 vt=0.1 enabled=0 seed_ua=44 cold=0
 .include $ROOT/benches/fixture.inc
 
 .control

@@ -3,7 +3,7 @@ alcora vtune sweep of band code 3, 0.1 to 1.1 V in 0.1 V steps
 .include $ROOT/spice/alcora_vco.spice
 
 * kick near full amplitude, about 1 V differential
-.param code=3 vt=0.6 enabled=0 seed_ua=36000
+.param code=3 vt=0.6 enabled=0 seed_ua=36000 cold=0
 .include $ROOT/benches/fixture.inc
 
 .control

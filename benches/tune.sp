@@ -3,7 +3,7 @@ alcora tuning plane, band codes 0 to 7 at vtune 0.1, 0.6 and 1.1 V
 .include $ROOT/spice/alcora_vco.spice
 
 * kick near full amplitude, about 1 V differential
-.param code=0 vt=0.6 enabled=0 seed_ua=36000
+.param code=0 vt=0.6 enabled=0 seed_ua=36000 cold=0
 .include $ROOT/benches/fixture.inc
 
 .control
@@ -12,9 +12,9 @@ set wr_singlescale
 set wr_vecnames
 option numdgt=9
 save xvco.tank_p xvco.tank_n xvco.src_p xvco.src_n xvco.xcore.gate_p xvco.xcore.gate_n
-save xvco.xcore.xtank.gate_p xvco.xcore.xtank.gate_n xvco.xcore.xtank.tune
-save xvco.xcore.xtank.unit0_a xvco.xcore.xtank.unit0_b xvco.xcore.xtank.gate0
-save xvco.xcore.xtank.unit3_a xvco.xcore.xtank.unit3_b xvco.xcore.xtank.gate2
+save xvco.xcore.var_p xvco.xcore.var_n xvco.tune
+save xvco.xcore.unit0_a xvco.xcore.unit0_b xvco.drive0
+save xvco.xcore.unit3_a xvco.xcore.unit3_b xvco.drive2
 foreach code 0 1 2 3 4 5 6 7
   foreach vt 0.1 0.6 1.1
     alterparam code = $code
@@ -46,15 +46,15 @@ foreach code 0 1 2 3 4 5 6 7
     let src_n = v(xvco.src_n)
     let pair_gate_p = v(xvco.xcore.gate_p)
     let pair_gate_n = v(xvco.xcore.gate_n)
-    let varactor_gate_p = v(xvco.xcore.xtank.gate_p)
-    let varactor_gate_n = v(xvco.xcore.xtank.gate_n)
-    let varactor_tune = v(xvco.xcore.xtank.tune)
-    let switch0_a = v(xvco.xcore.xtank.unit0_a)
-    let switch0_b = v(xvco.xcore.xtank.unit0_b)
-    let switch0_gate = v(xvco.xcore.xtank.gate0)
-    let switch3_a = v(xvco.xcore.xtank.unit3_a)
-    let switch3_b = v(xvco.xcore.xtank.unit3_b)
-    let switch3_gate = v(xvco.xcore.xtank.gate2)
+    let varactor_gate_p = v(xvco.xcore.var_p)
+    let varactor_gate_n = v(xvco.xcore.var_n)
+    let varactor_tune = v(xvco.tune)
+    let switch0_a = v(xvco.xcore.unit0_a)
+    let switch0_b = v(xvco.xcore.unit0_b)
+    let switch0_gate = v(xvco.drive0)
+    let switch3_a = v(xvco.xcore.unit3_a)
+    let switch3_b = v(xvco.xcore.unit3_b)
+    let switch3_gate = v(xvco.drive2)
     wrdata tune_{$code}_{$vt}.dat tank_p tank_n src_p src_n pair_gate_p pair_gate_n varactor_gate_p varactor_gate_n varactor_tune switch0_a switch0_b switch0_gate switch3_a switch3_b switch3_gate
     destroy all
   end

@@ -3,7 +3,7 @@ alcora whole circuit, band code 3, vtune 0.6 V, en at 2 ns
 .include $ROOT/spice/alcora_vco.spice
 
 * 1 mV seed: 36 uA for 20 ps on about 1.4 pF a side
-.param code=3 vt=0.6 enabled=0 seed_ua=36
+.param code=3 vt=0.6 enabled=0 seed_ua=36 cold=0
 .include $ROOT/benches/fixture.inc
 
 .control
@@ -11,15 +11,16 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 option numdgt=9
-save en vdd vbuf clk_p clk_n xvco.tank_p xvco.tank_n xvco.src_p xvco.src_n xvco.xcore.xtank.tune vvdd#branch vvbuf#branch
+save en vdd vbuf clk_p clk_n xvco.tank_p xvco.tank_n xvco.src_p xvco.src_n xvco.tune vvdd#branch vvbuf#branch vvref#branch
 tran 4p 70n 0 4p
 let tank_p = v(xvco.tank_p)
 let tank_n = v(xvco.tank_n)
 let src_p = v(xvco.src_p)
 let src_n = v(xvco.src_n)
-let vtune_int = v(xvco.xcore.xtank.tune)
+let vtune_int = v(xvco.tune)
 let i_vdd = -i(vvdd)
-let power = v(vdd)*i_vdd - v(vbuf)*i(vvbuf)
-wrdata vco.dat en vbuf clk_p clk_n tank_p tank_n src_p src_n vtune_int i_vdd power
+let i_vbuf = -i(vvbuf)
+let power = v(vdd)*i_vdd + v(vbuf)*i_vbuf - v(vbuf)*i(vvref)
+wrdata vco.dat en vbuf clk_p clk_n tank_p tank_n src_p src_n vtune_int i_vdd i_vbuf power
 .endc
 .end

@@ -68,7 +68,8 @@ covers it. Figures quoted here come from the schematic runs in the results table
      - Varactor gates coupled through MIM and biased from two stacked diode-connected
        nfet_01v8 of the varactor's flavour (about 1.2 V at tt).
      - Row ``clock_typical``. ``make sweep`` runs the ``sweep`` bench (code 3, Vtune 0.1 to
-       1.1 V in 0.1 V steps) at the three corners, and CI runs it too.
+       1.1 V in 0.1 V steps) at the three corners. CI does not run it, because no row uses it,
+       and its figures are recorded in the README with the run that made them.
    * - 7
      - Adding the source swing to the gate swing overstated the start-up loop gain. The
        small-signal gain is gm Rd (a + m)(1 - m) / 2.

@@ -324,10 +324,14 @@ def test_vco_bench_from_a_table(tmp_path):
     src_n = [0.2 * math.sin(2 * math.pi * 2.44e9 * t) for t in time]
     write_table(str(tmp_path / "vco.dat"),
                 ["time", "en", "vbuf", "clk_p", "clk_n", "tank_p", "tank_n", "src_p", "src_n",
-                 "vtune_int", "i_vdd", "power"],
+                 "vtune_int", "i_vdd", "i_vbuf", "power"],
                 [time, en, [VBUF] * len(time), clk_p, clk_n, tank_p, tank_n, src_p, src_n,
-                 [0.6 + 0.001 * math.sin(1e9 * t) for t in time], [2e-3] * len(time), [1.5e-3] * len(time)])
+                 [0.6 + 0.001 * math.sin(1e9 * t) for t in time],
+                 [2e-3 if t > 2e-9 else 1e-6 for t in time], [4e-4 if t > 2e-9 else 6e-6 for t in time],
+                 [1.5e-3] * len(time)])
     figures = measure.bench_vco(str(tmp_path))
+    assert figures["i_vdd_off_ua"] == pytest.approx(1.0, rel=1e-6)
+    assert figures["i_vbuf_off_ua"] == pytest.approx(6.0, rel=1e-6)
     assert figures["clk_ghz"] == pytest.approx(2.44, rel=1e-3)
     assert figures["duty_pct"] == pytest.approx(50.0, abs=0.6)
     assert figures["duty_n_pct"] == pytest.approx(48.0, abs=0.6)
@@ -338,6 +342,38 @@ def test_vco_bench_from_a_table(tmp_path):
     # sources in antiphase with the drains in this table
     assert figures["src_ratio"] == pytest.approx(-0.4 / 0.8, rel=1e-2)
     assert figures["vtune_ripple_mv"] == pytest.approx(2.0, rel=0.05)
+
+
+def test_core_bench_from_a_table(tmp_path):
+    time, tank_p = sampled(lambda t: 0.55 + 0.5 * math.sin(2 * math.pi * 2.3e9 * t), 60e-9)
+    tank_n = [1.1 - v for v in tank_p]
+    src_p = [-0.15 - 0.1 * math.sin(2 * math.pi * 2.3e9 * t) for t in time]
+    src_n = [0.0] * len(time)
+    write_table(str(tmp_path / "core.dat"), ["time", "tank_p", "tank_n", "src_p", "src_n"],
+                [time, tank_p, tank_n, src_p, src_n])
+    figures = measure.bench_core(str(tmp_path))
+    assert figures["f_ghz"] == pytest.approx(2.3, rel=1e-3)
+    assert figures["amp_v"] == pytest.approx(1.0, rel=2e-3)
+    assert figures["vs_min_v"] == pytest.approx(-0.25, rel=2e-3)
+
+
+def test_core_bench_needs_its_table(tmp_path, capsys):
+    assert measure.main(["core", "--dir", str(tmp_path)]) == 1
+    assert "f_ghz = 0" in capsys.readouterr().out
+
+
+def test_disabled_currents_need_a_record_before_enable(tmp_path):
+    time, en = sampled(lambda t: VBUF if t > 1e-9 else 0.0, 30e-9)
+    names = ["time", "en", "vbuf", "clk_p", "clk_n", "tank_p", "tank_n", "src_p", "src_n",
+             "vtune_int", "i_vdd", "i_vbuf", "power"]
+    clock = square(2.44e9, 0.5)
+    clk = [clock(t) for t in time]
+    tank = [0.4 * math.sin(2 * math.pi * 2.44e9 * t) for t in time]
+    zeros = [0.0] * len(time)
+    write_table(str(tmp_path / "vco.dat"), names,
+                [time, en, [VBUF] * len(time), clk, clk, tank, zeros, zeros, zeros, zeros, zeros, zeros, zeros])
+    with pytest.raises(measure.MeasureError, match="too close to enable"):
+        measure.bench_vco(str(tmp_path))
 
 
 # phase noise
@@ -388,6 +424,7 @@ def stress_table(gate_swing, drain_swing, count=200):
     table["switch0_gate"] = [1.8] * count
     table["switch0_a"] = [-0.05 * math.sin(2 * p) for p in phases]
     table["switch0_b"] = table["switch0_a"]
+    table["time"] = [k * STEP for k in range(count)]
     return table
 
 
@@ -404,6 +441,14 @@ def test_stress_sign_does_not_hide_a_negative_voltage():
     table = stress_table(0.0, 0.0)
     table["tank_n"] = [2.0] * len(table["tank_n"])
     assert measure.stress(table)["pair_vgd_max_v"] == pytest.approx(2.0)
+
+
+def test_stress_leaves_out_the_kick_but_not_a_late_peak():
+    table = stress_table(0.5, 0.75)
+    table["varactor_gate_p"][10] = 2.5
+    assert measure.stress(table)["varactor_vgs_max_v"] == pytest.approx(0.0)
+    table["varactor_gate_p"][150] = 1.9
+    assert measure.stress(table)["varactor_vgs_max_v"] == pytest.approx(1.9)
 
 
 def test_stress_missing_node_fails():

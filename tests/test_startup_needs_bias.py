@@ -10,14 +10,18 @@ PATCH = os.path.join(ROOT, "tests", "faults", "gate_resistors_grounded.patch")
 
 
 def test_unbiased_pair_prints_a_failing_t90(tmp_path):
-    """The start-up bench must not pass a tank that only rings down."""
+    """The start-up bench must not pass a tank that only rings down.
+
+    The patch reaches the core's schematic only, so this runs the schematic on purpose
+    (--schematic); the drawn core is not rebuilt in the copy.
+    """
     if shutil.which("signoff") is None:
         pytest.fail("signoff is not installed")
     copy = tmp_path / "alcora"
     shutil.copytree(ROOT, copy, ignore=shutil.ignore_patterns("build", ".git", "__pycache__"))
     subprocess.run(["patch", "-p1", "-i", PATCH], cwd=copy, check=True, capture_output=True)
     run = subprocess.run(
-        ["signoff", "sim", "signoff/alcora.toml", "startup", "--corner", "slow", "--samples", "2",
+        ["signoff", "sim", "signoff/alcora.toml", "startup", "--schematic", "--corner", "slow", "--samples", "2",
          "--out", str(tmp_path / "out")],
         cwd=copy, capture_output=True, text=True, timeout=900)
     printed = run.stdout + run.stderr
