@@ -15,16 +15,16 @@ typical: layout
 	@for bench in $(BENCHES); do signoff sim $(CONFIG) $$bench --corner tt || exit 1; done
 
 # code 3 over vtune 0.1 to 1.1 V at each corner
-sweep:
+sweep: layout
 	signoff sim $(CONFIG) sweep --corner tt,slow,fast --out build/sweep
 
 # each block's shortest bench at the crossings of process, supply, temperature and passives
 CROSSINGS := fast_hot_low,fast_cold_high,slow_hot,slow_passives_low,fast_passives_high
-crossings:
+crossings: layout
 	signoff sim benches/crossings.toml xfmr buffer bias vco tune startup --corner $(CROSSINGS) --samples 0 --out build/crossings
 
 # t90 at a 4 ps and a 2 ps maximum step, same two mismatch samples at slow
-startup-step:
+startup-step: layout
 	$(call COPY,build/copy/step)
 	sed -i 's/^tran 4p 402n 0 4p/tran 2p 402n 0 2p/' build/copy/step/benches/startup.sp
 	grep -q '^tran 2p 402n 0 2p' build/copy/step/benches/startup.sp
@@ -33,7 +33,7 @@ startup-step:
 	cd build/copy/step && signoff sim $(CONFIG) startup --corner slow --samples 2 --out ../../step_2ps
 
 # clock at tt with the transformer's leads and with them shorted
-lead-effect:
+lead-effect: layout
 	$(call COPY,build/copy/lead)
 	sed -i 's/^\(l\(drain\|source\)_[pn] [a-z_]* [a-z_]*\) 50p/\1 1f/' build/copy/lead/spice/alcora_xfmr.spice
 	test $$(grep -c ' 1f$$' build/copy/lead/spice/alcora_xfmr.spice) -eq 4
@@ -41,7 +41,7 @@ lead-effect:
 	$(MAKE) -C build/copy/lead layout
 	cd build/copy/lead && signoff sim $(CONFIG) vco --corner tt --samples 0 --out ../../lead_without
 
-signoff:
+signoff: layout
 	signoff run $(CONFIG)
 
 # the core cell, drawn by Magic from the kit's generators into build/layout/alcora_core.gds

@@ -5,7 +5,9 @@ The plan was reviewed before design work by reviewers who had no part in it and 
 requirements and the plan. They worked concrete cases by hand, and one of them also ran a trial
 netlist of the plan (not a project netlist) at tt. A second reading of the plan added case 14.
 Each finding below was fixed in the plan, and the table names the bench, row or run that now
-covers it. Figures quoted here come from the schematic runs in the results table of the README.
+covers it. A second review, held on the first whole circuit, added findings 15 to 18, and
+findings 19 and 20 are the checks that came with the drawn core. Figures quoted here come from
+the runs named in the results table of the README, on the extracted core unless stated.
 
 .. list-table::
    :header-rows: 1
@@ -38,7 +40,7 @@ covers it. Figures quoted here come from the schematic runs in the results table
      - high
      - Span at tt of 2.25 to 2.65 GHz.
      - Rows ``tuning_high`` at slow and ``tuning_low`` at fast. The crossings with the passives
-       opposite to the transistors are not run yet and stand in ``signoff/pending``.
+       opposite to the transistors are run outside CI and recorded in ``doc/crossings.rst``.
    * - 4
      - A 1 mV seed rings down in about 1 ns while a slow bias settles in tens of ns, so t90
        measures round-off. An ``.ic`` without ``uic`` releases about 10 mV, and ``uic`` starts every
@@ -48,9 +50,9 @@ covers it. Figures quoted here come from the schematic runs in the results table
        resistors is switched, with about 1 ns of settling. The seed is a 20 ps differential
        current pulse into the tank at en, sized for 1 mV, from the en-low operating point.
      - ``startup`` bench prints ``first_peak_mv``, ``seed_min_uv`` and ``seed_min_ns``. The
-       first peak is 1.01 mV at slow. The seed left is about 100 uV at 3.4 to 3.9 ns in most
-       samples, and falls to 0.8 uV in one, where the enable edge's own mismatch kick cancels
-       the seed for a moment (see the README).
+       first peak is 1.01 mV at slow. In the 20 samples the seed left is 7.7 to 99 uV at 3.2 to
+       4.8 ns, lower in some samples because the enable edge's own mismatch kick partly cancels
+       the seed for a moment.
        ``make startup-step`` compares t90 at 4 ps and 2 ps maximum step, recorded in the README.
    * - 5
      - A sample that never starts passes the start-up row, because 90% of its own ring-down is
@@ -65,8 +67,8 @@ covers it. Figures quoted here come from the schematic runs in the results table
      - Varactor gates biased from a vbuf divider put the C-V midpoint near Vtune 0.39 V, so the
        band is flat above 0.55 V and code 3 at 0.6 V lands at the top of the clock window.
      - high
-     - Varactor gates coupled through MIM and biased from two stacked diode-connected
-       nfet_01v8 of the varactor's flavour (about 1.2 V at tt).
+     - Varactor gates coupled through MIM and biased from a diode-connected nfet_01v8 of the
+       varactor's flavour, fed by a copy of the replica current (about 1.05 V at tt).
      - Row ``clock_typical``. ``make sweep`` runs the ``sweep`` bench (code 3, Vtune 0.1 to
        1.1 V in 0.1 V steps) at the three corners. CI does not run it, because no row uses it,
        and its figures are recorded in the README with the run that made them.
@@ -82,7 +84,8 @@ covers it. Figures quoted here come from the schematic runs in the results table
      - Off bank switches with source and drain pulled to vbuf see about 2.4 to 2.85 V from gate
        to drain. The pair's gate-source voltage also peaks near 1.8 V.
      - medium
-     - Off switch nodes held at half of vbuf.
+     - Off switch nodes held at 0.7 to 0.8 V by a diode near its zero temperature coefficient
+       point (half of vbuf at first, see finding 15).
      - Row ``oxide_stress`` (``tune`` bench) holds the largest |Vgs| and |Vgd| of the pair, the
        switches and the varactors to 1.8 V at every corner, and prints the lowest switch node
        voltage.
@@ -113,13 +116,15 @@ covers it. Figures quoted here come from the schematic runs in the results table
      - Leads are part of ``alcora_xfmr``. The core's wire loads are one instance whose
        subcircuit comes from ``spice.include``.
      - ``xfmr`` bench prints ``lead_ph``. ``make lead-effect`` runs the ``vco`` bench at tt with
-       and without the leads, recorded in the README.
+       and without the leads, recorded in the README. Once the core was drawn, the wire-load
+       subcircuit kept only the wiring outside the drawn cell.
    * - 13
      - With no decoupling inside the IP, a 10 kohm loop-filter source lets vtune ripple by
        hundreds of mV.
      - low
-     - 3 kohm and 1.9 pF of MIM on the varactors' tuning node inside ``alcora_tank``.
-     - ``vco`` bench feeds vtune through 10 kohm and prints ``vtune_ripple_mv``.
+     - 3 kohm and 1.9 pF of MIM on the varactors' tuning node inside ``alcora_tank_bias``.
+     - ``vco`` bench feeds vtune through 10 kohm and prints ``vtune_ripple_mv``. The ripple that
+       remains is recorded in the README with the reason it does no harm.
    * - 14
      - The model's supply pushing has no source simulation. Every run that calibrates or checks
        the model at a corner is at that corner's own supply, so a pushing term of zero or of
@@ -129,3 +134,61 @@ covers it. Figures quoted here come from the schematic runs in the results table
        0.6 V, and include transistor runs of codes 0 and 7 at both supplies in the agreement
        figure.
      - Not built yet, with the model. It stands in ``signoff/pending`` as ``model_pushing``.
+   * - 15
+     - At ff, 0 C, 0.6 V and vbuf 1.98 V a varactor's oxide saw 1.87 V and an off bank switch
+       1.81 V (schematic). The off nodes sat at half of vbuf and the varactor gates on a diode
+       stack that rose at cold, and the swing rode on those bias points.
+     - high
+     - Varactor gates on one long diode and off nodes on a diode near its zero temperature
+       coefficient point, both fed by a pfet copy of the replica current, so neither follows
+       vbuf or rises at cold. The off switches stay off at the negative peak.
+     - Project row ``oxide_stress_cold`` (``tune`` bench at fast and 0 C, which is the
+       ``fast_cold_high`` crossing) in CI, and row ``oxide_stress`` at the five crossings,
+       recorded in ``doc/crossings.rst``. The largest figure is 1.69 V at ``fast_cold_high``.
+   * - 16
+     - The band's ends kept under 1% of margin at the crossings (2.503 GHz top at slow and hot,
+       2.383 GHz bottom at fast and cold, 5.9 MHz least overlap at ff with res and cap high, on
+       the schematic), before extraction added capacitance.
+     - high
+     - Span widened (larger varactor coupling and bank unit) and the fixed capacitance cut
+       until the extracted clock at tt sat near 2.44 GHz.
+     - ``tune`` bench on the extracted core at tt, slow, fast and the five crossings, recorded
+       in ``doc/crossings.rst``, and project row ``tuning_low_cold`` at fast and 0 C in CI. The least margins are 2.369 GHz at the bottom
+       (``fast_cold_high``), 2.541 GHz at the top (``slow_hot``) and 12.9 MHz of overlap
+       (``fast_passives_high``).
+   * - 17
+     - Start-up was measured with the reference flowing long before en. With iref and en rising
+       together at slow, the 22 pF bypass charged at about 2.3 mV/ns and the core had not
+       started 450 ns later.
+     - high
+     - A precharge path pulls vbias from vbuf until a scaled replica reaches its current.
+     - ``startup_cold`` bench and project row ``startup_cold_reference`` at slow, 15.1 ns on the
+       extracted core.
+   * - 18
+     - Extraction renumbers devices, so the bias bench's device probes fail once the core has
+       its layout key, and a patch to the core's schematic no longer reaches what is simulated
+       (the start-up test, the make targets' copies, faults).
+     - medium
+     - Static pair current from the vdd branch with en asserted and the tank held still, gm
+       from a small-signal run. Copies remake the layout, or run the schematic and say so.
+       A circuit fault inside the core must patch the script and the schematic alike and
+       remake the layout.
+     - Row ``bias_copy`` on the extracted core (0.931 to 0.978).
+       ``tests/test_startup_needs_bias.py`` runs on the schematic with ``--schematic`` and says
+       so. ``make startup-step`` and ``make lead-effect`` remake the layout in their copies.
+       No circuit fault inside the core exists yet.
+   * - 19
+     - The tank's bias leaf sits outside the drawn core, so lvs of the core could take its
+       subcircuit from a file that the layout never saw.
+     - medium
+     - The varactors, bank and switches are drawn in ``alcora_core``, and the slow bias
+       networks form ``alcora_tank_bias``, a schematic cell outside the core.
+     - ``lvs`` in ``signoff/alcora_core.toml``, which lists only the drawn core.
+   * - 20
+     - A slip in the layout script that the schematic cannot show, such as each coupling
+       capacitor tied to its own drain instead of the opposite one.
+     - medium
+     - The planted fault ``tests/faults/coupling_caps_to_own_drain.patch`` patches the script
+       alone and remakes the layout, so the drawn core no longer matches its schematic.
+     - ``[[fault]]`` in ``signoff/alcora_core.toml`` with ``build = "make layout"``, which lvs
+       must catch.

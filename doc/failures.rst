@@ -11,7 +11,7 @@ The first whole-circuit run at tt, with the tank block holding only the bank and
 oscillated at 3.48 GHz at code 3 and Vtune 0.6 V. The switchable parts and the pair add up to
 about 0.67 pF a side, while the 6.28 nH primary (with its leads) needs about 1.33 pF a side at
 2.46 GHz. A fixed 13 x 13 um cap_mim_m3_1 across the tank (about 0.69 pF a side) was added to
-``alcora_tank``, which brought code 3 at 0.6 V to 2.44 GHz.
+``alcora_tank`` (now drawn in the core), which brought code 3 at 0.6 V to 2.44 GHz.
 
 Seed twice too large
 --------------------
@@ -62,3 +62,68 @@ phase margin of 50.8 degrees at slow, under the 60 degree row. At ss, 0 C and 1.
 drew about 4 uA, so its output resistance was far above the 250 kohm feedback resistor and its
 output pole fell near the loop's crossover. Wider devices (3 um nfet, 10.5 um pfet, about
 130 uA at tt) moved that pole out and gave 73 degrees at slow.
+
+Varactor oxide stress at fast and cold
+--------------------------------------
+
+The tune bench at ff, 0 C, 0.6 V and vbuf 1.98 V gave 1.87 V across a varactor's oxide, over the
+1.8 V row. The varactor gates sat on two stacked diode-connected nfet_01v8 fed from vbuf through
+a resistor, so their bias rose with vbuf and with the threshold at cold, and the swing rode on
+top of it. The gates now sit on one narrow, long diode (0.42 x 3 um) fed by a pfet copy of the
+replica current, which holds about 1.05 V at tt and gave 1.69 V at that crossing on the
+extracted core.
+
+Off bank switches at half of vbuf
+---------------------------------
+
+The same run gave 1.81 V across an off bank switch. The off nodes were held at half of vbuf
+(0.99 V at 1.98 V), and the positive peak of the swing coupled through the bank unit rode on
+that, against a gate held at ground. The off nodes now sit on a diode-connected nfet_01v8 (1 x
+0.5 um) run near its zero temperature coefficient point from the same pfet copy, at 0.7 to 0.8 V
+whatever vbuf is. That is still high enough that the negative peak leaves an off switch off: the
+lowest switch node is -0.115 V at that crossing, so an off switch sees at most 0.115 V of gate
+drive.
+
+Varactor bias followed the poly corner
+--------------------------------------
+
+A first fix fed the varactor gate diode through a res_high_po resistor from vbuf. Its current,
+and with it the gate bias, moved by the resistor's corner and by vbuf, so the tuning curve
+shifted between the slow and fast passives. The diode is now fed by a current copied from the
+replica, which follows neither.
+
+Start-up kick counted as stress
+-------------------------------
+
+After the bias changes, the tune bench reported 1.78 V from gate to drain on the pair, against
+1.41 V in steady oscillation. The largest value came from the first cycles after the start-up
+kick, before the amplitude had settled. The stress figures are now taken over the second half
+of each run, when the amplitude is steady.
+
+Clock lowered by extraction
+---------------------------
+
+The first extraction of the drawn core (``tune`` and ``vco`` benches on the extracted core)
+lowered the clock at code 3 and Vtune 0.6 V by about 6% at tt, below the 2.40 GHz end of the
+window, because the wiring adds capacitance to the tank that the estimated wire loads had
+undercounted. The fixed MIM halves were cut from 8.9 um to 7.6 um a side, and the extracted tt
+clock came to 2.4475 GHz. The wire-load estimate now holds only the wiring outside the drawn
+cell.
+
+Spread of the copied bias current
+---------------------------------
+
+The first copy of the replica current for the varactor and off-node bias was one minimum
+nfet_01v8_lvt (0.42 x 0.25 um), and its current spread from 7 to 19 uA over mismatch samples,
+which moved the varactor bias by tens of mV. The copy is now 0.84 x 0.75 um, six times the
+area.
+
+Start-up from a cold reference
+------------------------------
+
+With iref and en rising together at slow, the 22 pF bias bypass charged from the 50 uA
+reference at about 2.3 mV/ns, and the core had not started 450 ns after en, against 250 ns. A
+precharge path now pulls vbias up from vbuf through a wide pfet while a scaled replica of the
+pair draws less current than a resistor from vbuf sets, and turns off 50 to 110 mV below the
+target. The ``startup_cold`` bench runs this case at slow and gave 15.1 ns on the extracted
+core.
