@@ -3,8 +3,8 @@ Crossings
 
 The specification's ranges allow corners beyond tt, slow and fast, in which process,
 temperature, supply and the passives do not move together. Each block's shortest bench was run
-once at five of them, outside CI, on the extracted core (``build/layout/alcora_core.gds``, capacitance only)
-with every other block from its schematic. The crossings are defined in
+once at five of them, outside CI, on the extracted core (``build/layout/alcora_core.gds``,
+capacitance only) with every other block from its schematic. The crossings are defined in
 ``benches/crossings.toml``.
 
 .. list-table::
@@ -186,13 +186,14 @@ Vtune 0.1 V and 0.45 V from en with the reference already flowing.
      - 96.7
      - 43.9
 
-Every figure meets its row. The run prints three rows as missed: ``clock_typical``,
-``transformer_q_primary`` and ``transformer_q_secondary``. The specification holds these at tt
-only, and the run judges them at the crossings because ``--corner`` replaces each row's corners.
-The clock stays inside the 2.20 to 2.68 GHz window that holds away from tt, and the transformer's
-Q moves with temperature alone (8.63 at 70 C, 11.09 at 0 C), as at slow and fast. The disabled
-current from vbuf is 13.7 to 16.6 uA and from vdd under 0.003 uA. The tuning node ripple is
-31.9 to 73.7 mV peak to peak, largest at ``fast_cold_high``, where the swing is largest.
+Every figure meets the rows that apply away from tt. The run prints three rows as missed:
+``clock_typical``, ``transformer_q_primary`` and ``transformer_q_secondary``. The specification
+holds these at tt only, and the run judges them at the crossings because ``--corner`` replaces
+each row's corners. The clock stays inside the 2.20 to 2.68 GHz window that holds away from tt,
+and the transformer's Q moves with temperature alone (8.63 at 70 C, 11.09 at 0 C), as at slow
+and fast. The disabled current from vbuf is 13.7 to 16.6 uA and from vdd under 0.003 uA. The
+tuning node ripple is 31.9 to 73.7 mV peak to peak, largest at ``fast_cold_high``, where the
+swing is largest.
 
 CI runs one of these crossings. ``fast_cold_high`` is the fast corner at 0 C, and the project
 rows ``oxide_stress_cold`` and ``tuning_low_cold`` in ``signoff/alcora.toml`` hold the tuning
