@@ -17,7 +17,6 @@ option numdgt=9
 * core rail, which feeds nothing else at dc, and the replica current from the reference rail.
 let i_pair_ma = 0
 let i_replica_ua = 0
-let gm_ms = 0
 op
 let i_pair_ma = -i(vvdd)*1e3
 let i_replica_ua = -i(vvref)*1e6

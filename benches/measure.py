@@ -535,15 +535,6 @@ def winding(table, name, frequency):
                    interpolate(axis, column(table, name + "_im"), frequency))
 
 
-def self_resonance(frequency, reactance):
-    """First frequency where an inductive reactance falls through zero, or None."""
-    for i in range(1, len(frequency)):
-        if reactance[i - 1] > 0 >= reactance[i]:
-            fraction = reactance[i - 1] / (reactance[i - 1] - reactance[i])
-            return frequency[i - 1] + fraction * (frequency[i] - frequency[i - 1])
-    return None
-
-
 def bench_xfmr(folder, carrier=2.44e9):
     table = read_table(os.path.join(folder, "carrier.dat"))
     omega = 2 * math.pi * carrier
@@ -552,7 +543,8 @@ def bench_xfmr(folder, carrier=2.44e9):
     if primary.real <= 0 or secondary.real <= 0 or primary.imag <= 0:
         raise MeasureError("a winding is not a lossy inductor at the carrier")
     sweep = read_table(os.path.join(folder, "sweep.dat"))
-    resonance = self_resonance(column(sweep, "frequency"), column(sweep, "primary_im"))
+    # first frequency where the primary's reactance falls through zero
+    resonance = next(iter(crossings(column(sweep, "frequency"), column(sweep, "primary_im"), 0.0, False)), None)
     return {
         "q_primary": primary.imag / primary.real,
         "q_secondary": secondary.imag / secondary.real,
