@@ -5,8 +5,8 @@ The plan was reviewed before design work by reviewers who had no part in it and 
 requirements and the plan. They worked concrete cases by hand, and one of them also ran a trial
 netlist of the plan (not a project netlist) at tt. A second reading of the plan added case 14.
 Each finding below was fixed in the plan, and the table names the bench, row or run that now
-covers it. A second review, held on the first whole circuit, added findings 15 to 18, and
-findings 19 and 20 are the checks that came with the drawn core. Figures quoted here come from
+covers it. A second review, held on the first whole circuit, added findings 15 to 19, and
+findings 20 and 21 are the checks that came with the drawn core. Figures quoted here come from
 the runs named in the results table of the README, on the extracted core unless stated.
 
 .. list-table::
@@ -153,13 +153,13 @@ the runs named in the results table of the README, on the extracted core unless 
      - Span widened (larger varactor coupling and bank unit) and the fixed capacitance cut
        until the extracted clock at tt sat near 2.44 GHz.
      - ``tune`` bench on the extracted core at tt, slow, fast and the five crossings, recorded
-       in ``doc/crossings.rst``, and project row ``tuning_low_cold`` at fast and 0 C in CI. The least margins are 2.369 GHz at the bottom
-       (``fast_cold_high``), 2.541 GHz at the top (``slow_hot``) and 12.9 MHz of overlap
-       (``fast_passives_high``).
+       in ``doc/crossings.rst``, and project row ``tuning_low_cold`` at fast and 0 C in CI. The
+       least margins are 2.369 GHz at the bottom (``fast_cold_high``), 2.541 GHz at the top
+       (``slow_hot``) and 12.9 MHz of overlap (``fast_passives_high``).
    * - 17
      - Start-up was measured with the reference flowing long before en. With iref and en rising
        together at slow, the 22 pF bypass charged at about 2.3 mV/ns and the core had not
-       started 450 ns later.
+       started 450 ns later (schematic).
      - high
      - A precharge path pulls vbias from vbuf until a scaled replica reaches its current.
      - ``startup_cold`` bench and project row ``startup_cold_reference`` at slow, 15.1 ns on the
@@ -178,13 +178,23 @@ the runs named in the results table of the README, on the extracted core unless 
        so. ``make startup-step`` and ``make lead-effect`` remake the layout in their copies.
        No circuit fault inside the core exists yet.
    * - 19
+     - The model's capacitances taken small-signal, or fitted at points that are also
+       compared, cannot show a 1% agreement. The varactors see the full swing, the flat
+       extraction has no tank of its own, and code 3 at Vtune 0.6 V is both a pushing run and a
+       comparison point.
+     - medium
+     - Fit from whole-circuit runs in oscillation at Vtune values and supplies that the
+       comparison never uses.
+     - Not built yet, with the model. The row ``model_agreement`` and the items ``model`` and
+       ``model_pushing`` stand in ``signoff/pending``.
+   * - 20
      - The tank's bias leaf sits outside the drawn core, so lvs of the core could take its
        subcircuit from a file that the layout never saw.
      - medium
      - The varactors, bank and switches are drawn in ``alcora_core``, and the slow bias
        networks form ``alcora_tank_bias``, a schematic cell outside the core.
      - ``lvs`` in ``signoff/alcora_core.toml``, which lists only the drawn core.
-   * - 20
+   * - 21
      - A slip in the layout script that the schematic cannot show, such as each coupling
        capacitor tied to its own drain instead of the opposite one.
      - medium
