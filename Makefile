@@ -1,9 +1,9 @@
 CONFIG := signoff/alcora.toml
 PDK_ROOT ?= /opt/pdk
-BENCHES := xfmr buffer bias vco tune startup noise sweep
+BENCHES := xfmr buffer bias vco tune startup noise sweep bank
 COPY = rm -rf $(1) && mkdir -p $(1) && git ls-files | tar -cT - | tar -xC $(1)
 
-.PHONY: test typical signoff sweep startup-step lead-effect crossings layout layout-png
+.PHONY: test typical signoff sweep startup-step lead-effect crossings layout layout-png model-fit model-sweep plots
 
 # pytest is fetched on first use, because a fresh machine lacks it
 test:
@@ -40,6 +40,22 @@ lead-effect: layout
 	signoff sim $(CONFIG) vco --corner tt --samples 0 --out build/lead_with
 	$(MAKE) -C build/copy/lead layout
 	cd build/copy/lead && signoff sim $(CONFIG) vco --corner tt --samples 0 --out ../../lead_without
+
+# model parameters at each corner, fitted and compared on the extracted core
+model-fit: layout
+	signoff sim $(CONFIG) model --corner tt,slow,fast --samples 0 -j 2 --out build/model
+
+# the model over the whole tuning plane and the supply range, with each corner's parameters
+model-sweep:
+	@for corner in tt slow fast; do \
+		test -s build/model/spec/model/$$corner/parameters.csv || { echo "no $$corner parameters, run make model-fit"; exit 1; }; \
+		echo "$$corner:"; python3 model/sweep.py build/model/spec/model/$$corner/parameters.csv build/model_sweep/$$corner || exit 1; \
+	done
+
+# datasheet plots from the model runs; matplotlib is fetched on first use, because a fresh machine lacks it
+plots:
+	python3 -c 'import matplotlib' 2>/dev/null || python3 -m pip install -q --disable-pip-version-check --root-user-action=ignore matplotlib
+	python3 doc/plots.py build/model build/model_sweep doc
 
 signoff: layout
 	signoff run $(CONFIG)

@@ -412,11 +412,16 @@ def worst(stresses):
 
 def runs(folder, prefix):
     """Tables named PREFIX_A_B.dat in folder, by (A, B)."""
+    if not os.path.isdir(folder):
+        raise MeasureError(f"no folder {folder}")
     found = {}
     for name in sorted(os.listdir(folder)):
         if name.startswith(prefix + "_") and name.endswith(".dat"):
-            key = name[len(prefix) + 1:-4].split("_")
-            found[tuple(float(part) for part in key)] = (name, read_table(os.path.join(folder, name)))
+            try:
+                key = tuple(float(part) for part in name[len(prefix) + 1:-4].split("_"))
+            except ValueError:
+                raise MeasureError(f"{name}: not a table of numbered runs")
+            found[key] = (name, read_table(os.path.join(folder, name)))
     return found
 
 
@@ -569,12 +574,29 @@ def bench_sweep(folder):
     return figures
 
 
+def bench_bank(folder):
+    found = {key: oscillation(table, name)[0] for key, (name, table) in runs(folder, "bank").items()}
+    if set(found) != {(2.0,), (3.0,), (4.0,)}:
+        codes = ", ".join(f"{key[0]:g}" for key in sorted(found)) or "none"
+        raise MeasureError(f"bank runs at codes {codes}, need 2, 3 and 4")
+    f2, f3, f4 = found[(2.0,)], found[(3.0,)], found[(4.0,)]
+    if f2 == f3:
+        raise MeasureError("no step from code 2 to 3")
+    return {
+        "f_code2_ghz": f2,
+        "f_code3_ghz": f3,
+        "f_code4_ghz": f4,
+        "carry_step_ratio": (f3 - f4) / (f2 - f3),
+    }
+
+
 FAILING = {
     "core": {"f_ghz": 0.0},
     "vco": {"clk_ghz": 0.0, "duty_pct": 0.0, "power_mw": FAIL_HIGH},
     "startup": {"t90_ns": FAIL_HIGH},
     "noise": {"pn_1mhz_dbc": FAIL_HIGH},
     "sweep": {"kvco_min_mhz_v": FAIL_LOW},
+    "bank": {"carry_step_ratio": FAIL_LOW},
     "bias": {"loop_gain": 0.0},
     "buffer": {"settle_ns": FAIL_HIGH, "loop_pm_deg": FAIL_LOW, "duty_pct": 0.0},
     "xfmr": {"q_primary": 0.0, "q_secondary": 0.0, "ratio_sp": 0.0},
@@ -584,7 +606,7 @@ FAILING = {
 }
 BENCHES = {"core": bench_core, "vco": bench_vco, "startup": bench_startup, "tune": bench_tune, "noise": bench_noise,
            "sweep": bench_sweep, "bias": bench_bias,
-           "buffer": bench_buffer, "xfmr": bench_xfmr}
+           "buffer": bench_buffer, "xfmr": bench_xfmr, "bank": bench_bank}
 
 
 def main(argv):

@@ -598,3 +598,65 @@ def test_xfmr_capacitive_winding_fails(tmp_path):
     write_xfmr(tmp_path, columns, frequencies)
     with pytest.raises(measure.MeasureError):
         measure.bench_xfmr(str(tmp_path))
+
+
+# bank carry
+
+def write_bank(folder, frequencies):
+    for code, frequency in frequencies.items():
+        time, tank_p = sampled(lambda t: 0.55 + 0.5 * math.sin(2 * math.pi * frequency * t), 50e-9)
+        tank_n = [1.1 - v for v in tank_p]
+        src_p = [-0.1 * math.sin(2 * math.pi * frequency * t) for t in time]
+        src_n = [-v for v in src_p]
+        write_table(str(folder / f"bank_{code}.dat"), ["time", "tank_p", "tank_n", "src_p", "src_n"],
+                    [time, tank_p, tank_n, src_p, src_n])
+
+
+def test_bank_carry_of_known_steps(tmp_path):
+    write_bank(tmp_path, {2: 2.50e9, 3: 2.46e9, 4: 2.43e9})
+    figures = measure.bench_bank(str(tmp_path))
+    assert figures["f_code2_ghz"] == pytest.approx(2.50, rel=1e-4)
+    assert figures["f_code3_ghz"] == pytest.approx(2.46, rel=1e-4)
+    assert figures["f_code4_ghz"] == pytest.approx(2.43, rel=1e-4)
+    assert figures["carry_step_ratio"] == pytest.approx(0.75, rel=1e-2)
+
+
+def test_bank_carry_that_raises_the_frequency_is_negative(tmp_path):
+    write_bank(tmp_path, {2: 2.50e9, 3: 2.46e9, 4: 2.49e9})
+    assert measure.bench_bank(str(tmp_path))["carry_step_ratio"] == pytest.approx(-0.75, rel=1e-2)
+
+
+def test_bank_needs_codes_2_3_and_4(tmp_path, capsys):
+    write_bank(tmp_path, {2: 2.50e9, 3: 2.46e9})
+    with pytest.raises(measure.MeasureError, match="need 2, 3 and 4"):
+        measure.bench_bank(str(tmp_path))
+    assert measure.main(["bank", "--dir", str(tmp_path)]) == 1
+    assert "carry_step_ratio = -999" in capsys.readouterr().out
+
+
+def test_bank_rejects_a_code_beyond_the_three(tmp_path):
+    write_bank(tmp_path, {2: 2.50e9, 3: 2.46e9, 4: 2.43e9, 5: 2.40e9})
+    with pytest.raises(measure.MeasureError):
+        measure.bench_bank(str(tmp_path))
+
+
+def test_bank_garbled_table_fails(tmp_path):
+    write_bank(tmp_path, {2: 2.50e9, 3: 2.46e9, 4: 2.43e9})
+    path = tmp_path / "bank_3.dat"
+    lines = path.read_text().splitlines()
+    lines[100] = lines[100].replace("e", "x", 1)
+    path.write_text("\n".join(lines) + "\n")
+    with pytest.raises(measure.MeasureError):
+        measure.bench_bank(str(tmp_path))
+
+
+def test_runs_fail_on_a_missing_folder(tmp_path):
+    with pytest.raises(measure.MeasureError):
+        measure.runs(str(tmp_path / "absent"), "bank")
+
+
+def test_runs_fail_on_a_table_with_no_run_number(tmp_path):
+    write_bank(tmp_path, {2: 2.50e9, 3: 2.46e9, 4: 2.43e9})
+    (tmp_path / "bank_old.dat").write_text((tmp_path / "bank_2.dat").read_text())
+    with pytest.raises(measure.MeasureError):
+        measure.bench_bank(str(tmp_path))

@@ -1,0 +1,485 @@
+#!/usr/bin/env python3
+"""Real-number model bench: parameters fitted from whole-circuit runs at one corner, the model run
+in Icarus and Verilator, and its frequency compared with transistor runs at other points."""
+
+import concurrent.futures
+import math
+import os
+import subprocess
+import sys
+
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+import measure  # noqa: E402
+from measure import MeasureError  # noqa: E402
+
+CODES = tuple(range(8))
+COMPARED_VTUNE = (0.1, 0.6, 1.1)
+SUPPLY_ENDS = (0.5, 0.6)
+FIT_VTUNE = (0.35, 0.85)
+SHAPE_VTUNE = (0.0, 1.2)
+SHAPE_CODES = (0, 3, 7)
+PUSHING_CODE = 3
+ENDS_VTUNE = 0.6
+JOBS = 3
+
+
+# points, as (code, vtune, vdd)
+
+def compared_points(vdd):
+    points = [(code, vtune, vdd) for code in CODES for vtune in COMPARED_VTUNE]
+    points += [(code, ENDS_VTUNE, supply) for code in (0, 7) for supply in SUPPLY_ENDS]
+    return unique(points)
+
+
+def fitted_points(vdd):
+    points = [(code, vtune, vdd) for code in CODES for vtune in FIT_VTUNE]
+    points += [(code, vtune, vdd) for code in SHAPE_CODES for vtune in SHAPE_VTUNE]
+    points += [(PUSHING_CODE, vtune, supply) for vtune in FIT_VTUNE for supply in SUPPLY_ENDS]
+    return unique(points)
+
+
+def unique(points):
+    found = []
+    for point in points:
+        key = tuple(round(value, 6) for value in point)
+        if key not in found:
+            found.append(key)
+    return [(int(code), vtune, vdd) for code, vtune, vdd in found]
+
+
+def point_name(point):
+    code, vtune, vdd = point
+    return f"point_{code}_{vtune:.3f}_{vdd:.3f}"
+
+
+# transistor runs
+
+DECK_OPENING = """alcora model bench, {title}
+.include {header}
+.include {netlist}
+.include {root}/spice/alcora_vco.spice
+
+* {seed}
+.param code={code} vt={vtune} enabled=0 seed_ua={seed_ua} cold=0
+.include {root}/benches/fixture.inc
+
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+option numdgt=9
+save {saves}
+"""
+KICK = "kick near full amplitude, about 1 V differential"
+SEED = "1 mV seed: 36 uA for 20 ps on about 1.4 pF a side"
+
+
+def opening(title, header, netlist, root, code, vtune, seed, seed_ua, saves):
+    return DECK_OPENING.format(title=title, header=header, netlist=netlist, root=root, code=code,
+                               vtune=vtune, seed=seed, seed_ua=seed_ua, saves=saves)
+
+
+DECK_POINT = """
+alterparam code = {code}
+alterparam vt = {vtune}
+alterparam vdd = {vdd}
+reset
+tran 4p 50n 0 4p
+let tank_p = v(xvco.tank_p)
+let tank_n = v(xvco.tank_n)
+let src_p = v(xvco.src_p)
+let src_n = v(xvco.src_n)
+wrdata {name}.dat tank_p tank_n src_p src_n
+destroy all
+"""
+
+
+def oscillation_deck(points, header, netlist, root):
+    text = opening("whole circuit in oscillation", header, netlist, root, 0, 0.6, KICK, 36000,
+                   "xvco.tank_p xvco.tank_n xvco.src_p xvco.src_n")
+    for point in points:
+        code, vtune, vdd = point
+        text += DECK_POINT.format(code=code, vtune=vtune, vdd=vdd, name=point_name(point))
+    return text + ".endc\n.end\n"
+
+
+def transformer_deck(header, netlist, root):
+    with open(os.path.join(root, "benches", "xfmr.sp")) as handle:
+        body = handle.read().split("\n", 1)[1]
+    return (f"alcora model bench, transformer alone\n.include {header}\n.include {netlist}\n"
+            + body)
+
+
+def ngspice(folder, deck):
+    os.makedirs(folder, exist_ok=True)
+    with open(os.path.join(folder, "run.sp"), "w") as handle:
+        handle.write(deck)
+    with open(os.path.join(folder, "run.log"), "w") as log:
+        done = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, stdout=log,
+                              stderr=subprocess.STDOUT)
+    if done.returncode != 0:
+        raise MeasureError(f"ngspice failed in {folder} (exit {done.returncode})")
+
+
+def simulate(points, folder, header, netlist, root, jobs=JOBS):
+    """Oscillation runs at points, spread over jobs decks of one ngspice thread each.
+
+    Returns {point: (frequency Hz, differential amplitude V)}.
+    """
+    shares = [points[k::jobs] for k in range(jobs)]
+    shares = [share for share in shares if share]
+    folders = [os.path.join(folder, f"worker{k}") for k in range(len(shares))]
+    with concurrent.futures.ThreadPoolExecutor(len(shares)) as pool:
+        for done in [pool.submit(ngspice, where, oscillation_deck(share, header, netlist, root))
+                     for where, share in zip(folders, shares)]:
+            done.result()
+    results = {}
+    for where, share in zip(folders, shares):
+        for point in share:
+            name = point_name(point) + ".dat"
+            table = measure.read_table(os.path.join(where, name))
+            frequency, amplitude, _ = measure.oscillation(table, name)
+            results[point] = (frequency * 1e9, amplitude)
+    return results
+
+
+# small-signal and start-up runs at the pushing code, first fitting Vtune
+
+ADMITTANCE = """alterparam enabled = {enabled}
+reset
+ac lin 241 1.8g 3.0g
+let zr = real(v(xvco.tank_p)-v(xvco.tank_n))
+let zi = imag(v(xvco.tank_p)-v(xvco.tank_n))
+wrdata admittance_{state}.dat zr zi
+destroy all
+"""
+STARTUP = """
+* start-up from en at 2 ns
+alterparam enabled = 0
+reset
+tran 4p 70n 0 4p
+let tank_p = v(xvco.tank_p)
+let tank_n = v(xvco.tank_n)
+wrdata startup.dat en vbuf tank_p tank_n
+.endc
+.end
+"""
+
+
+def probe_deck(header, netlist, root, code, vtune):
+    return opening("tank admittance and start-up", header, netlist, root, code, vtune, SEED, 36,
+                   "en vbuf xvco.tank_p xvco.tank_n") \
+        + "\n* admittance with the pair off and at its bias point\n" \
+        + ADMITTANCE.format(enabled=0, state="off") + ADMITTANCE.format(enabled=1, state="on") + STARTUP
+
+
+def probe_figures(folder):
+    """Loop gain and loaded Q at the bias point, and the start-up time, of the probe run."""
+    off = measure.impedance(measure.read_table(os.path.join(folder, "admittance_off.dat")))
+    on_table = measure.read_table(os.path.join(folder, "admittance_on.dat"))
+    frequency = measure.column(on_table, "frequency")
+    gain, _ = measure.loop_gain(frequency, off, measure.impedance(on_table))
+    _, _, q = measure.resonance(frequency, off)
+    start = measure.bench_startup(folder)
+    if start["t90_ns"] >= measure.FAIL_HIGH:
+        raise MeasureError("the probe run did not settle")
+    return gain, q, start["t90_ns"] * 1e-9, start["amp_final_v"]
+
+
+# the model's frequency, as model/alcora_vco.sv computes it
+
+def capacitance(parameters, code, vtune):
+    varactors = parameters["C_var_half"] * math.tanh(
+        (parameters["V_var_mid"] - vtune) / parameters["V_var_width"])
+    return parameters["C_fixed"] + code * parameters["C_unit"] + varactors
+
+
+def pushing(parameters, vtune):
+    low, high = parameters["V_push_low"], parameters["V_push_high"]
+    slope = (parameters["K_push_high"] - parameters["K_push_low"]) / (high - low)
+    return parameters["K_push_low"] + slope * (vtune - low)
+
+
+def frequency(parameters, code, vtune, vdd):
+    tank = 1 / (2 * math.pi * math.sqrt(parameters["L_diff"] * capacitance(parameters, code, vtune)))
+    return tank * (1 + pushing(parameters, vtune) * (vdd - parameters["VDD_fit"]))
+
+
+# fitting
+
+def solve(matrix, vector):
+    """Gaussian elimination with partial pivoting."""
+    size = len(vector)
+    rows = [list(row) + [value] for row, value in zip(matrix, vector)]
+    for k in range(size):
+        pivot = max(range(k, size), key=lambda i: abs(rows[i][k]))
+        if abs(rows[pivot][k]) < 1e-300:
+            raise MeasureError("singular fit")
+        rows[k], rows[pivot] = rows[pivot], rows[k]
+        for i in range(k + 1, size):
+            factor = rows[i][k] / rows[k][k]
+            rows[i] = [a - factor * b for a, b in zip(rows[i], rows[k])]
+    solution = [0.0] * size
+    for k in reversed(range(size)):
+        solution[k] = (rows[k][size] - sum(rows[k][j] * solution[j] for j in range(k + 1, size))) / rows[k][k]
+    return solution
+
+
+def least_squares(basis, targets, weights):
+    """Coefficients minimising sum(w (basis . c - target)^2)."""
+    width = len(basis[0])
+    normal = [[sum(w * row[i] * row[j] for row, w in zip(basis, weights)) for j in range(width)]
+              for i in range(width)]
+    right = [sum(w * row[i] * t for row, t, w in zip(basis, targets, weights)) for i in range(width)]
+    return solve(normal, right)
+
+
+def fit_capacitance(runs, inductance):
+    """C_fixed, C_unit and the varactors' tanh curve from {(code, vtune): frequency}.
+
+    Each run's tank capacitance is 1 / (L w^2). For a given centre and width of the curve the
+    three capacitances are a linear least-squares fit, weighted to relative error; the centre and
+    width are found by a grid and then a pattern search on the same residual.
+    """
+    codes = {code for code, _ in runs}
+    levels = {round(vtune, 6) for _, vtune in runs}
+    if len(codes) < 2 or len(levels) < 4:
+        raise MeasureError(f"{len(codes)} codes and {len(levels)} Vtune values, need 2 and 4")
+    if any(not value > 0 for value in runs.values()):
+        raise MeasureError("a fitting frequency is not positive")
+    keys = sorted(runs)
+    targets = [1 / (inductance * (2 * math.pi * runs[key]) ** 2) for key in keys]
+    weights = [1 / target ** 2 for target in targets]
+
+    def solve_at(middle, width):
+        basis = [(1.0, code, math.tanh((middle - vtune) / width)) for code, vtune in keys]
+        fixed, unit, half = least_squares(basis, targets, weights)
+        residual = sum(w * (fixed + unit * b[1] + half * b[2] - t) ** 2
+                       for b, t, w in zip(basis, targets, weights))
+        return residual, (fixed, unit, half)
+
+    grid = [(solve_at(0.05 * m, 0.05 * w)[0], 0.05 * m, 0.05 * w) for m in range(25) for w in range(2, 21)]
+    best, middle, width = min(grid)
+    step = 0.025
+    while step > 1e-6:
+        moves = [(middle + dm * step, width + dw * step) for dm, dw in ((1, 0), (-1, 0), (0, 1), (0, -1))]
+        trials = [(solve_at(m, w)[0], m, w) for m, w in moves if w > 0.01]
+        better = min(trials)
+        if better[0] < best:
+            best, middle, width = better
+        else:
+            step /= 2
+    fixed, unit, half = solve_at(middle, width)[1]
+    return {"C_fixed": fixed, "C_unit": unit, "C_var_half": half,
+            "V_var_mid": middle, "V_var_width": width}
+
+
+def fit_pushing(runs, vdd):
+    """Fractional frequency change per volt of vdd at the pushing code, at each fitting Vtune,
+    from {(code, vtune, vdd): frequency}."""
+    low, high = SUPPLY_ENDS
+    slopes = []
+    for vtune in FIT_VTUNE:
+        try:
+            ends = [runs[unique([(PUSHING_CODE, vtune, supply)])[0]] for supply in (low, high)]
+            centre = runs[unique([(PUSHING_CODE, vtune, vdd)])[0]]
+        except KeyError as missing:
+            raise MeasureError(f"no pushing run at {missing}")
+        slopes.append((ends[1] - ends[0]) / ((high - low) * centre))
+    return {"K_push_low": slopes[0], "K_push_high": slopes[1],
+            "V_push_low": FIT_VTUNE[0], "V_push_high": FIT_VTUNE[1]}
+
+
+def fit_amplitude(amplitudes, vdd):
+    """Amplitude at the pushing code and the corner's vdd, and its slopes per code and per volt,
+    from {(code, vtune, vdd): amplitude} at the fitting Vtune values."""
+    at_corner = [(code, amplitudes[key]) for key in amplitudes for code in [key[0]]
+                 if abs(key[2] - vdd) < 1e-6 and round(key[1], 6) in FIT_VTUNE]
+    if len({code for code, _ in at_corner}) < 2:
+        raise MeasureError("amplitudes at fewer than two codes")
+    offset, per_code = least_squares([(1.0, code - PUSHING_CODE) for code, _ in at_corner],
+                                     [value for _, value in at_corner], [1.0] * len(at_corner))
+    low, high = SUPPLY_ENDS
+    try:
+        per_volt = mean((amplitudes[unique([(PUSHING_CODE, vtune, high)])[0]]
+                         - amplitudes[unique([(PUSHING_CODE, vtune, low)])[0]]) / (high - low)
+                        for vtune in FIT_VTUNE)
+    except KeyError as missing:
+        raise MeasureError(f"no pushing run at {missing}")
+    return {"Amp_fit": offset, "Amp_per_code": per_code, "Amp_per_volt": per_volt}
+
+
+def mean(values):
+    values = list(values)
+    return sum(values) / len(values)
+
+
+def fit(results, vdd, inductance, q, gain, t90, probe_point):
+    """Every model parameter from {(code, vtune, vdd): (frequency, amplitude)} at the fitting
+    points, the transformer's inductance and the probe run's figures."""
+    missing = [point for point in fitted_points(vdd) if point not in results]
+    if missing:
+        raise MeasureError(f"no fitting run at {missing[0]}")
+    at_corner = {(code, vtune): results[(code, vtune, supply)][0]
+                 for code, vtune, supply in fitted_points(vdd) if abs(supply - vdd) < 1e-6}
+    parameters = {"L_diff": inductance, "Q_tank": q, "VDD_fit": vdd, "G_loop": gain,
+                  "V_seed": V_SEED, "VDD_min": VDD_MIN, "VBUF_min": VBUF_MIN}
+    parameters.update(fit_capacitance(at_corner, inductance))
+    parameters.update(fit_pushing({key: value[0] for key, value in results.items()}, vdd))
+    parameters.update(fit_amplitude({key: value[1] for key, value in results.items()
+                                     if key in fitted_points(vdd)}, vdd))
+    code, vtune, supply = probe_point
+    parameters["T_enable"] = t90 - growth_time(parameters, code, vtune, supply)
+    return parameters
+
+
+# seed of the start-up runs, and the supplies below which the model holds its clocks low
+V_SEED = 1e-3
+VDD_MIN = 0.45
+VBUF_MIN = 1.5
+
+
+def amplitude(parameters, code, vdd):
+    return (parameters["Amp_fit"] + parameters["Amp_per_code"] * (code - PUSHING_CODE)
+            + parameters["Amp_per_volt"] * (vdd - parameters["VDD_fit"]))
+
+
+def growth_time(parameters, code, vtune, vdd):
+    """Exponential growth from V_seed to 90% of the amplitude at the rate the loop gain sets."""
+    rate = (parameters["G_loop"] - 1) * math.pi * frequency(parameters, code, vtune, vdd) / parameters["Q_tank"]
+    if rate <= 0:
+        raise MeasureError("a loop gain under 1 gives no growth")
+    return math.log(0.9 * amplitude(parameters, code, vdd) / parameters["V_seed"]) / rate
+
+
+# comparison
+
+def worst_error(transistor, model):
+    """Signed percentage error of the model at the point where it is largest, and that point."""
+    if set(transistor) != set(model) or not model:
+        raise MeasureError("the model and the transistor runs cover different points")
+    errors = {point: 100 * (model[point] - transistor[point]) / transistor[point] for point in model}
+    point = max(sorted(errors), key=lambda key: abs(errors[key]))
+    return errors[point], point
+
+
+# bench
+
+def write_csv(path, header, rows):
+    with open(path, "w") as handle:
+        handle.write(",".join(header) + "\n")
+        for row in rows:
+            handle.write(",".join(f"{value:.9g}" if isinstance(value, float) else str(value)
+                                  for value in row) + "\n")
+
+
+def run_all(tasks, jobs=JOBS):
+    with concurrent.futures.ThreadPoolExecutor(jobs) as pool:
+        for done in [pool.submit(ngspice, where, deck) for where, deck in tasks]:
+            done.result()
+
+
+def bench(folder, header, netlist, root, vdd, vbuf):
+    sys.path.insert(0, os.path.join(root, "model"))
+    import simulate
+
+    fitting, compared = fitted_points(vdd), compared_points(vdd)
+    if set(fitting) & set(compared):
+        raise MeasureError("a compared point is also fitted")
+    points = fitting + compared
+    chunks = [points[k::2 * JOBS] for k in range(2 * JOBS)]
+    probe_point = (PUSHING_CODE, FIT_VTUNE[0], vdd)
+    tasks = [(os.path.join(folder, "transformer"), transformer_deck(header, netlist, root)),
+             (os.path.join(folder, "probe"), probe_deck(header, netlist, root, *probe_point[:2]))]
+    tasks += [(os.path.join(folder, f"worker{k}"), oscillation_deck(chunk, header, netlist, root))
+              for k, chunk in enumerate(chunks)]
+    run_all(tasks)
+
+    results = {}
+    for k, chunk in enumerate(chunks):
+        for point in chunk:
+            name = point_name(point) + ".dat"
+            table = measure.read_table(os.path.join(folder, f"worker{k}", name))
+            f_ghz, amplitude_v, _ = measure.oscillation(table, name)
+            results[point] = (f_ghz * 1e9, amplitude_v)
+    write_csv(os.path.join(folder, "transistor.csv"), ("use", "code", "vtune", "vdd", "freq_hz", "amp_v"),
+              [("fit" if point in fitting else "compare", *point, *results[point]) for point in points])
+
+    transformer = measure.bench_xfmr(os.path.join(folder, "transformer"))
+    gain, q, t90, _ = probe_figures(os.path.join(folder, "probe"))
+    parameters = fit({point: results[point] for point in fitting}, vdd,
+                     transformer["l_primary_nh"] * 1e-9, q, gain, t90, probe_point)
+    write_csv(os.path.join(folder, "parameters.csv"), ("name", "value"), sorted(parameters.items()))
+
+    # the model at the compared points and at the start-up bench's point, in both simulators
+    startup_point = (7, 0.1, vdd)
+    inputs = [(code, vtune, supply, vbuf) for code, vtune, supply in compared + [startup_point]]
+    with concurrent.futures.ThreadPoolExecutor(2) as pool:
+        jobs = {name: pool.submit(simulate.run, name, parameters, inputs, os.path.join(folder, name))
+                for name in ("icarus", "verilator")}
+        outputs = {name: job.result() for name, job in jobs.items()}
+    figures = {}
+    models = {}
+    for name, rows in outputs.items():
+        if len(rows) != len(inputs):
+            raise MeasureError(f"{name}: {len(rows)} results for {len(inputs)} points")
+        write_csv(os.path.join(folder, f"model_{name}.csv"), ("code", "vtune", "vdd", "freq_hz", "amp_v", "t_start_s"),
+                  [(row["band"], row["vtune"], row["vdd"], row["freq_hz"], row["amp_v"], row["t_start_s"])
+                   for row in rows])
+        models[name] = {point: row["freq_hz"] for point, row in zip(compared, rows)}
+        figures[f"clock_edges_{name}_pct"] = max(abs(row["freq_clk_hz"] / row["freq_hz"] - 1) * 100 for row in rows)
+
+    transistor = {point: results[point][0] for point in compared}
+    errors = {name: worst_error(transistor, model) for name, model in models.items()}
+    name = max(sorted(errors), key=lambda key: abs(errors[key][0]))
+    error, (code, vtune, supply) = errors[name]
+    figures["freq_err_pct"] = abs(error)
+    figures["freq_err_signed_pct"] = error
+    figures["worst_code"] = code
+    figures["worst_vtune_v"] = vtune
+    figures["worst_vdd_v"] = supply
+    figures["simulator_diff_pct"] = max(
+        abs(models["icarus"][point] / models["verilator"][point] - 1) * 100 for point in compared)
+    fitted = {point: frequency(parameters, *point) for point in fitting}
+    figures["fit_err_pct"] = abs(worst_error({point: results[point][0] for point in fitting}, fitted)[0])
+    figures.update({
+        "l_diff_nh": parameters["L_diff"] * 1e9,
+        "q_tank": parameters["Q_tank"],
+        "c_fixed_pf": parameters["C_fixed"] * 1e12,
+        "c_unit_ff": parameters["C_unit"] * 1e15,
+        "c_var_half_ff": parameters["C_var_half"] * 1e15,
+        "v_var_mid_v": parameters["V_var_mid"],
+        "v_var_width_v": parameters["V_var_width"],
+        "k_push_low_pct_v": parameters["K_push_low"] * 100,
+        "k_push_high_pct_v": parameters["K_push_high"] * 100,
+        "amp_fit_v": parameters["Amp_fit"],
+        "g_loop": parameters["G_loop"],
+        "t_enable_ns": parameters["T_enable"] * 1e9,
+        "t_start_probe_ns": t90 * 1e9,
+        "t_start_code7_ns": outputs["icarus"][-1]["t_start_s"] * 1e9,
+    })
+    return figures
+
+
+def main():
+    try:
+        folder = os.environ["SIGNOFF_DIR"]
+        header, netlist = os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"]
+        vdd, vbuf = float(os.environ["SIGNOFF_VDD"]), float(os.environ["SIGNOFF_VBUF"])
+    except (KeyError, ValueError) as error:
+        print(f"model: no corner to run at ({error})", file=sys.stderr)
+        print(f"freq_err_pct = {measure.FAIL_HIGH:g}")
+        return 1
+    try:
+        figures = bench(folder, header, netlist, os.getcwd(), vdd, vbuf)
+    except Exception as error:
+        print(f"model: {type(error).__name__}: {error}", file=sys.stderr)
+        print(f"freq_err_pct = {measure.FAIL_HIGH:g}")
+        return 1
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,183 @@
+import math
+import operator
+import os
+import subprocess
+
+FOLDER = os.path.dirname(os.path.abspath(__file__))
+SOURCES = (os.path.join(FOLDER, "alcora_vco_tb.sv"), os.path.join(FOLDER, "alcora_vco.sv"))
+TOP = "alcora_vco_tb"
+TIMEOUT_S = 600
+
+PARAMETERS = (
+    "L_diff",
+    "Q_tank",
+    "C_fixed",
+    "C_unit",
+    "C_var_half",
+    "V_var_mid",
+    "V_var_width",
+    "VDD_fit",
+    "K_push_low",
+    "K_push_high",
+    "V_push_low",
+    "V_push_high",
+    "Amp_fit",
+    "Amp_per_code",
+    "Amp_per_volt",
+    "G_loop",
+    "T_enable",
+    "V_seed",
+    "VDD_min",
+    "VBUF_min",
+)
+
+INPUTS = ("band", "vtune", "vdd", "vbuf")
+OUTPUTS = ("freq_hz", "freq_clk_hz", "amp_v", "t_start_s", "t_start_clk_s")
+
+
+class ModelError(Exception):
+    pass
+
+
+def run(simulator, parameters, points, folder):
+    command = build(simulator, parameters, folder)
+    return execute(command, points, folder)
+
+
+# compile
+
+def build(simulator, parameters, folder):
+    """Compile the testbench with parameters fixed and return the command that runs it."""
+    values = overrides(parameters)
+    folder = os.path.abspath(folder)
+    os.makedirs(folder, exist_ok=True)
+
+    if simulator == "icarus":
+        image = os.path.join(folder, TOP + ".vvp")
+        command = ["iverilog", "-g2012", "-s", TOP, "-o", image]
+        command += [f"-P{TOP}.{name}={value}" for name, value in values.items()]
+        call(command + list(SOURCES), folder, "compile.log")
+        return ["vvp", "-n", image]
+
+    if simulator == "verilator":
+        objects = os.path.join(folder, "obj_dir")
+        command = ["verilator", "--binary", "--timing", "-j", "1", "--top-module", TOP,
+                   "-Mdir", objects, "-o", "V" + TOP]
+        command += [f"-G{name}={value}" for name, value in values.items()]
+        call(command + list(SOURCES), folder, "compile.log")
+        return [os.path.join(objects, "V" + TOP)]
+
+    raise ModelError(f"unknown simulator {simulator!r}, expected icarus or verilator")
+
+
+def overrides(parameters):
+    missing = [name for name in PARAMETERS if name not in parameters]
+    unknown = sorted(name for name in parameters if name not in PARAMETERS)
+    if missing or unknown:
+        raise ModelError(f"parameters missing {missing}, unknown {unknown}")
+
+    values = {}
+    for name in PARAMETERS:
+        try:
+            value = float(parameters[name])
+        except (TypeError, ValueError):
+            raise ModelError(f"parameter {name} is not a number: {parameters[name]!r}") from None
+        if not math.isfinite(value):
+            raise ModelError(f"parameter {name} is not finite: {value}")
+        # 17 significant digits round-trip every double
+        values[name] = f"{value:.16e}"
+    return values
+
+
+# run
+
+def execute(command, points, folder):
+    """Run a compiled testbench at points and return one dict per point, in order."""
+    points = [checked(point) for point in points]
+    if not points:
+        raise ModelError("no points to simulate")
+
+    folder = os.path.abspath(folder)
+    os.makedirs(folder, exist_ok=True)
+    points_path = os.path.join(folder, "points.txt")
+    results_path = os.path.join(folder, "results.txt")
+    write_points(points_path, points)
+    if os.path.exists(results_path):
+        os.remove(results_path)
+
+    launch(command, points_path, results_path, folder)
+    return read_results(results_path, points)
+
+
+def checked(point):
+    try:
+        band, vtune, vdd, vbuf = point
+        band = operator.index(band)
+        values = (float(vtune), float(vdd), float(vbuf))
+    except (TypeError, ValueError):
+        raise ModelError(f"point {point!r} is not (band, vtune, vdd, vbuf)") from None
+    if isinstance(band, bool) or not 0 <= band <= 7:
+        raise ModelError(f"point {point!r} has a band outside 0 to 7")
+    if not all(math.isfinite(value) for value in values):
+        raise ModelError(f"point {point!r} is not finite")
+    return (band,) + values
+
+
+def write_points(path, points):
+    with open(path, "w") as handle:
+        for band, vtune, vdd, vbuf in points:
+            handle.write(f"{band} {vtune!r} {vdd!r} {vbuf!r}\n")
+
+
+def launch(command, points_path, results_path, folder):
+    arguments = [f"+points={os.path.abspath(points_path)}",
+                 f"+results={os.path.abspath(results_path)}"]
+    call(list(command) + arguments, folder, "run.log")
+
+
+def call(command, folder, log_name):
+    log_path = os.path.join(folder, log_name)
+    with open(log_path, "w") as log:
+        try:
+            done = subprocess.run(command, cwd=folder, stdin=subprocess.DEVNULL, stdout=log,
+                                  stderr=subprocess.STDOUT, timeout=TIMEOUT_S)
+        except FileNotFoundError:
+            raise ModelError(f"{command[0]} not found") from None
+        except subprocess.TimeoutExpired:
+            raise ModelError(f"{command[0]} ran past {TIMEOUT_S} s, see {log_path}") from None
+    if done.returncode != 0:
+        with open(log_path) as log:
+            tail = "".join(log.readlines()[-10:])
+        raise ModelError(f"{command[0]} exited with {done.returncode}, see {log_path}\n{tail}")
+
+
+# results
+
+def read_results(path, points):
+    if not os.path.exists(path):
+        raise ModelError(f"no results file {path}")
+    with open(path) as handle:
+        lines = [line.split() for line in handle if line.strip()]
+    if len(lines) != len(points):
+        raise ModelError(f"{path} holds {len(lines)} results for {len(points)} points")
+
+    results = []
+    for number, (fields, point) in enumerate(zip(lines, points), start=1):
+        if len(fields) != len(INPUTS) + len(OUTPUTS):
+            raise ModelError(f"{path}:{number}: expected {len(INPUTS) + len(OUTPUTS)} fields")
+        try:
+            band = int(fields[0])
+            values = [float(field) for field in fields[1:]]
+        except ValueError:
+            raise ModelError(f"{path}:{number}: cannot parse {' '.join(fields)}") from None
+
+        # the echoed inputs guard against a result landing on the wrong point
+        echoed = [band] + values[:3]
+        if band != point[0] or not all(math.isclose(value, expected, rel_tol=1e-8, abs_tol=1e-12)
+                                       for value, expected in zip(echoed[1:], point[1:])):
+            raise ModelError(f"{path}:{number}: inputs {echoed} do not match point {point}")
+
+        result = dict(zip(INPUTS, point))
+        result.update(zip(OUTPUTS, values[3:]))
+        results.append(result)
+    return results
