@@ -6,7 +6,8 @@ requirements and the plan. They worked concrete cases by hand, and one of them a
 netlist of the plan (not a project netlist) at tt. A second reading of the plan added case 14.
 Each finding below was fixed in the plan, and the table names the bench, row or run that now
 covers it. A second review, held on the first whole circuit, added findings 15 to 19, and
-findings 20 and 21 are the checks that came with the drawn core. Figures quoted here come from
+findings 20 and 21 are the checks that came with the drawn core, and 22 to 24 those that came
+with the real-number model. Figures quoted here come from
 the runs named in the results table of the README, on the extracted core unless stated.
 
 .. list-table::
@@ -86,7 +87,7 @@ the runs named in the results table of the README, on the extracted core unless 
      - medium
      - Off switch nodes held at 0.7 to 0.8 V by a diode near its zero temperature coefficient
        point (half of vbuf at first, see finding 15).
-     - Row ``oxide_stress`` (``tune`` bench) holds the largest |Vgs| and |Vgd| of the pair, the
+     - Row ``oxide_stress`` (``tune`` bench) holds the largest ``|Vgs|`` and ``|Vgd|`` of the pair, the
        switches and the varactors to 1.8 V at every corner, and prints the lowest switch node
        voltage.
    * - 9
@@ -185,8 +186,10 @@ the runs named in the results table of the README, on the extracted core unless 
      - medium
      - Fit from whole-circuit runs in oscillation at Vtune values and supplies that the
        comparison never uses.
-     - Not built yet, with the model. The row ``model_agreement`` and the items ``model`` and
-       ``model_pushing`` stand in ``signoff/pending``.
+     - ``tests/test_model.py`` checks that the fitted and the compared points are disjoint at
+       each corner's supply and that the pushing runs sit only at the fitting Vtune values
+       (0.35 and 0.85 V). Row ``model_agreement`` (``model`` bench) gave 0.062% at tt, 0.055%
+       at slow and 0.091% at fast on the extracted core.
    * - 20
      - The tank's bias leaf sits outside the drawn core, so lvs of the core could take its
        subcircuit from a file that the layout never saw.
@@ -202,3 +205,32 @@ the runs named in the results table of the README, on the extracted core unless 
        alone and remakes the layout, so the drawn core no longer matches its schematic.
      - ``[[fault]]`` in ``signoff/alcora_core.toml`` with ``build = "make layout"``, which lvs
        must catch.
+   * - 22
+     - A real-number model can run in one simulator and not in the other, or give its
+       frequency as a real that its clock edges do not follow, because real delays and math
+       functions differ between Icarus and Verilator.
+     - low
+     - The model bench runs the model in both simulators at every compared point and takes
+       the frequency from each.
+     - The ``model`` bench prints ``simulator_diff_pct`` (0 at the three corners) and
+       ``clock_edges_icarus_pct`` and ``clock_edges_verilator_pct`` (at most 0.0003%).
+       ``tests/test_model_sim.py`` holds a known parameter set to its frequency within 0.01%
+       in each simulator.
+   * - 23
+     - A bank unit wired to the wrong bit (unit 3 on bit 1, so bit 1 switches three units and
+       bit 2 three) keeps every tuning row met, because the bands still span the range and
+       overlap, but code 4 then lies above code 3 and the model's term of n bank units no
+       longer holds.
+     - medium
+     - Row ``bank_carry_step`` holds the step from code 3 to 4 to between 0.5 and 1.5 times
+       the step from code 2 to 3.
+     - ``[[fault]]`` ``tests/faults/bank_unit_on_bit1.patch`` patches the layout script and
+       the schematic alike and remakes the layout. On a patched copy at tt, the extraction
+       still matched its schematic and the ratio fell from 0.93 to -1.01.
+   * - 24
+     - The model's start-up delay assumes that iref flows before en, which a synthesizer may
+       not ensure.
+     - low
+     - The bias precharge removes the need for a lead time, which the datasheet states as a
+       condition of the model's delay.
+     - Row ``startup_cold_reference`` (15.1 ns at slow with iref rising with en).

@@ -42,6 +42,8 @@ def summary(tuning, pushing):
     for band in range(8):
         curve = sorted((row["vtune"], row["freq_hz"]) for row in tuning
                        if row["band"] == band and low - 1e-9 <= row["vtune"] <= high + 1e-9)
+        if len(curve) < 2:
+            raise simulate.ModelError(f"band {band} has {len(curve)} points in the tuning range")
         slopes = [(f2 - f1) / (v2 - v1) for (v1, f1), (v2, f2) in zip(curve, curve[1:])]
         edges[band] = (curve[0][1], curve[-1][1])
         figures[f"band{band}_low_ghz"] = curve[0][1] * 1e-9
@@ -52,6 +54,8 @@ def summary(tuning, pushing):
     figures["overlap_min_mhz"] = min(edges[band + 1][1] - edges[band][0] for band in range(7)) * 1e-6
     for band in sorted({row["band"] for row in pushing}):
         curve = {round(row["vdd"], 3): row["freq_hz"] for row in pushing if row["band"] == band}
+        if 0.5 not in curve or 0.6 not in curve:
+            raise simulate.ModelError(f"band {band} has no pushing point at 0.5 or 0.6 V")
         figures[f"band{band}_pushing_mhz_v"] = (curve[0.6] - curve[0.5]) / 0.1 * 1e-6
     return figures
 
@@ -72,8 +76,10 @@ def main(argv):
     pushing = simulate.run("icarus", parameters, pushing_points, os.path.join(folder, "pushing"))
     write(os.path.join(folder, "tuning.csv"), tuning)
     write(os.path.join(folder, "pushing.csv"), pushing)
-    for name, value in summary(tuning, pushing).items():
-        print(f"{name} = {value:.6g}")
+    lines = [f"{name} = {value:.6g}" for name, value in summary(tuning, pushing).items()]
+    with open(os.path.join(folder, "summary.txt"), "w") as handle:
+        handle.write("\n".join(lines) + "\n")
+    print("\n".join(lines))
     return 0
 
 

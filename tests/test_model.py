@@ -138,3 +138,46 @@ def test_worst_error_keeps_its_sign():
 def test_worst_error_fails_on_a_missing_point():
     with pytest.raises(MeasureError):
         model.worst_error({(0, 0.1, 0.55): 2.5e9, (7, 1.1, 0.55): 2.3e9}, {(0, 0.1, 0.55): 2.5e9})
+
+
+# model sweeps
+
+sys.path.insert(0, os.path.join(os.path.dirname(__file__), "..", "model"))
+import sweep  # noqa: E402
+import simulate  # noqa: E402
+
+
+def straight_plane(kvco, bands=range(8)):
+    return [{"band": band, "vtune": step / 100, "vdd": 0.55,
+             "freq_hz": 2.6e9 - 50e6 * band + kvco * step / 100}
+            for band in bands for step in range(121)]
+
+
+def pushing_line(slope):
+    return [{"band": band, "vtune": 0.6, "vdd": step / 100, "freq_hz": 2.4e9 + slope * (step / 100 - 0.55)}
+            for band in (0, 3, 7) for step in range(45, 66)]
+
+
+def test_sweep_summary_of_a_known_plane():
+    figures = sweep.summary(straight_plane(80e6), pushing_line(70e6))
+    assert figures["band3_kvco_min_mhz_v"] == pytest.approx(80)
+    assert figures["band3_kvco_max_mhz_v"] == pytest.approx(80)
+    assert figures["band7_low_ghz"] == pytest.approx(2.258)
+    assert figures["band0_high_ghz"] == pytest.approx(2.688)
+    # code n + 1 at 1.1 V over code n at 0.1 V: 80 MHz less 50 MHz
+    assert figures["overlap_min_mhz"] == pytest.approx(30)
+    assert figures["band3_pushing_mhz_v"] == pytest.approx(70)
+
+
+def test_sweep_summary_keeps_the_sign_of_pushing():
+    assert sweep.summary(straight_plane(80e6), pushing_line(-40e6))["band0_pushing_mhz_v"] == pytest.approx(-40)
+
+
+def test_sweep_summary_fails_on_a_missing_band():
+    with pytest.raises(simulate.ModelError):
+        sweep.summary(straight_plane(80e6, bands=range(7)), pushing_line(70e6))
+
+
+def test_sweep_summary_fails_on_a_missing_supply_end():
+    with pytest.raises(simulate.ModelError):
+        sweep.summary(straight_plane(80e6), [row for row in pushing_line(70e6) if row["vdd"] < 0.595])

@@ -84,7 +84,8 @@ The `xfmr` and `buffer` benches hold no core, so their figures come from the sch
 The drawn core's own clock row comes from `signoff run signoff/alcora_core.toml`. tt is
 0.55 V, 1.8 V and 27 C; slow is ss, 0.5 V, 1.62 V and 0 C with high poly resistance and MIM
 capacitance; fast is ff, 0.6 V, 1.98 V and 70 C with both low. Five crossings of these ranges
-are recorded in `doc/crossings.rst`. Nothing here comes from the model, which is not built yet.
+are recorded in `doc/crossings.rst`. Only the model's own agreement row compares the
+real-number model, and `doc/datasheet.rst` gives the rest of its figures.
 
 | Figure | Limit | tt | slow | fast | Testbench | Source |
 |---|---|---|---|---|---|---|
@@ -114,6 +115,9 @@ are recorded in `doc/crossings.rst`. Nothing here comes from the model, which is
 | transformer Q, primary and secondary | 9.5 to 10.5 at tt | 9.99, 10.00 | 11.09, 11.14 | 8.63, 8.61 | xfmr | schematic |
 | signed secondary to primary ratio | 0.2 to 0.3 | 0.248 | 0.248 | 0.247 | xfmr | schematic |
 | phase noise at 1 MHz, Leeson estimate from .noise (dBc/Hz) | stretch, -110 | -120.8 | -121.3 | -120.0 | noise | extracted core |
+| bank carry step, code 3 to 4 over code 2 to 3 | 0.5 to 1.5 | 0.932 | 0.929 | 0.936 | bank | extracted core |
+| model frequency error, 24 points and codes 0 and 7 at 0.5 and 0.6 V (%) | at most 1 | 0.062 | 0.055 | 0.091 | model | model against extracted core |
+| model in Icarus against Verilator (%) | | 0 | 0 | 0 | model | model |
 | core area (um2) | at most 20000 | 8184 | | | | drawn core |
 
 The replica sets a static pair current of about 1.95 mA at tt. In oscillation the tail-less
@@ -152,10 +156,23 @@ from Vtune 0.1 to 1.1 V in 0.1 V steps at the three corners. It gave 2.411 to 2.
 2.312 to 2.384 GHz at slow and 2.514 to 2.595 GHz at fast, rising at every step, with a slope of
 36 to 99 MHz/V and 72 to 81 MHz/V on average.
 
+## Model and datasheet
+
+`model/alcora_vco.sv` is a real-number SystemVerilog model of `alcora_vco` with the IP's own
+pins. It gives the frequency from the tank's inductance, fixed capacitance, bank unit and a
+tanh curve of the varactors, with a supply pushing term, and the amplitude and the start-up
+delay from en, and it drives clk_p and clk_n. The `model` testbench fits its parameters at
+each corner from transistor runs on the extracted core at Vtune values and supplies that it
+never compares, runs it in Icarus and in Verilator, and compares it with whole-circuit runs at
+every code at Vtune 0.1, 0.6 and 1.1 V and at codes 0 and 7 at both supply ends. The datasheet,
+`doc/datasheet.rst`, gives the electrical characteristics over the corners with the source and
+run of each figure, the fitted parameters, Kvco per band and the area.
+
 ## Use
 
 The project needs ngspice (45 is used here), Magic with the SKY130A PDK under `PDK_ROOT`
-(default `/opt/pdk`), Python 3, GNU make and patch, and `signoff`, the project's sign-off tool,
+(default `/opt/pdk`), Icarus Verilog and Verilator for the model, Python 3, GNU make and
+patch, and `signoff`, the project's sign-off tool,
 which it does not provide. Only a run whose last line reads SIGNOFF PASS is signed off. A last
 line of SIGNOFF OPEN means that every failure is on the pending list, `signoff/pending`.
 
@@ -172,7 +189,10 @@ Each command does its own set-up: `make typical` draws the core first, and `make
 pytest when it is missing. `bash .ci/run` installs any missing tool, runs `make layout` and
 `make test`, and then `signoff run` on each configuration in `signoff/`, as CI does.
 `make crossings`, `make sweep`, `make startup-step` and `make lead-effect` run the longer studies
-that CI leaves out, and `make layout-png` redraws the layout plot with KLayout.
+that CI leaves out, and `make layout-png` redraws the layout plot with KLayout. `make model-fit`
+fits the model at the three corners, `make model-sweep` runs it over the whole tuning plane and
+supply range with those parameters, and `make plots` redraws the datasheet's plots from both,
+after installing matplotlib when it is missing.
 
 ## Repository
 
@@ -183,4 +203,5 @@ that CI leaves out, and `make layout-png` redraws the layout plot with KLayout.
 | `benches/` | ngspice testbenches, `measure.py`, which takes the figures from their tables, and the crossings' configuration |
 | `signoff/` | the configurations of the whole circuit and of the drawn core, the copied limits and the pending list |
 | `tests/` | tests of the measurements, the start-up check on an unbiased copy, planted faults |
-| `doc/` | the review table, the crossings, the design failures met and the layout plot |
+| `model/` | the real-number SystemVerilog model, its testbench, the script that runs it in Icarus or Verilator, and its sweeps |
+| `doc/` | the datasheet and its plots with the scripts that make them, the review table, the crossings, the design failures met and the layout plot |
