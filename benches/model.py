@@ -15,9 +15,9 @@ from measure import MeasureError  # noqa: E402
 CODES = tuple(range(8))
 COMPARED_VTUNE = (0.1, 0.6, 1.1)
 SUPPLY_ENDS = (0.5, 0.6)
-FIT_VTUNE = (0.35, 0.85)
-SHAPE_VTUNE = (0.0, 1.2)
-SHAPE_CODES = (0, 3, 7)
+FIT_CODES = (0, 3, 7)
+FIT_VTUNE = (0.0, 0.35, 0.85, 1.2)
+PUSHING_VTUNE = (0.35, 0.85)
 PUSHING_CODE = 3
 ENDS_VTUNE = 0.6
 JOBS = 3
@@ -32,9 +32,8 @@ def compared_points(vdd):
 
 
 def fitted_points(vdd):
-    points = [(code, vtune, vdd) for code in CODES for vtune in FIT_VTUNE]
-    points += [(code, vtune, vdd) for code in SHAPE_CODES for vtune in SHAPE_VTUNE]
-    points += [(PUSHING_CODE, vtune, supply) for vtune in FIT_VTUNE for supply in SUPPLY_ENDS]
+    points = [(code, vtune, vdd) for code in FIT_CODES for vtune in FIT_VTUNE]
+    points += [(PUSHING_CODE, vtune, supply) for vtune in PUSHING_VTUNE for supply in SUPPLY_ENDS]
     return unique(points)
 
 
@@ -279,7 +278,7 @@ def fit_pushing(runs, vdd):
     from {(code, vtune, vdd): frequency}."""
     low, high = SUPPLY_ENDS
     slopes = []
-    for vtune in FIT_VTUNE:
+    for vtune in PUSHING_VTUNE:
         try:
             ends = [runs[unique([(PUSHING_CODE, vtune, supply)])[0]] for supply in (low, high)]
             centre = runs[unique([(PUSHING_CODE, vtune, vdd)])[0]]
@@ -287,7 +286,7 @@ def fit_pushing(runs, vdd):
             raise MeasureError(f"no pushing run at {missing}")
         slopes.append((ends[1] - ends[0]) / ((high - low) * centre))
     return {"K_push_low": slopes[0], "K_push_high": slopes[1],
-            "V_push_low": FIT_VTUNE[0], "V_push_high": FIT_VTUNE[1]}
+            "V_push_low": PUSHING_VTUNE[0], "V_push_high": PUSHING_VTUNE[1]}
 
 
 def fit_amplitude(amplitudes, vdd):
@@ -303,7 +302,7 @@ def fit_amplitude(amplitudes, vdd):
     try:
         per_volt = mean((amplitudes[unique([(PUSHING_CODE, vtune, high)])[0]]
                          - amplitudes[unique([(PUSHING_CODE, vtune, low)])[0]]) / (high - low)
-                        for vtune in FIT_VTUNE)
+                        for vtune in PUSHING_VTUNE)
     except KeyError as missing:
         raise MeasureError(f"no pushing run at {missing}")
     return {"Amp_fit": offset, "Amp_per_code": per_code, "Amp_per_volt": per_volt}
@@ -388,7 +387,7 @@ def bench(folder, header, netlist, root, vdd, vbuf):
         raise MeasureError("a compared point is also fitted")
     points = fitting + compared
     chunks = [points[k::2 * JOBS] for k in range(2 * JOBS)]
-    probe_point = (PUSHING_CODE, FIT_VTUNE[0], vdd)
+    probe_point = (PUSHING_CODE, PUSHING_VTUNE[0], vdd)
     tasks = [(os.path.join(folder, "transformer"), transformer_deck(header, netlist, root)),
              (os.path.join(folder, "probe"), probe_deck(header, netlist, root, *probe_point[:2]))]
     tasks += [(os.path.join(folder, f"worker{k}"), oscillation_deck(chunk, header, netlist, root))

@@ -301,9 +301,9 @@ three corners, and typ is tt.
      - extracted
      - noise
    * - model frequency error, 24 points and codes 0 and 7 at both supply ends
-     - 0.055
-     - 0.062
-     - 0.091
+     - 0.049
+     - 0.072
+     - 0.099
      - %
      - model against extracted
      - model
@@ -328,8 +328,8 @@ transistor runs of the ``model`` bench. The model's curves pass within
 0.1% of every transistor point, fitted or compared. ``make model-sweep`` runs the model over
 every code at Vtune 0 to 1.2 V in 10 mV steps, with each corner's parameters, and the table
 gives its Kvco over the specified 0.1 to 1.1 V, as the mean slope and the least and largest
-slope of a 10 mV step. The bands meet with at least 15.0 MHz of overlap (slow),
-20.1 MHz at tt and 25.6 MHz at fast, and the plane spans 2.136 to
+slope of a 10 mV step. The bands meet with at least 14.9 MHz of overlap (slow),
+20.1 MHz at tt and 25.5 MHz at fast, and the plane spans 2.136 to
 2.566 GHz at slow and 2.348 to 2.763 GHz at fast.
 
 .. list-table:: Kvco in MHz/V, mean (least to largest), model (``make model-sweep``)
@@ -342,23 +342,23 @@ slope of a 10 mV step. The bands meet with at least 15.0 MHz of overlap (slow),
      - fast
    * - 0
      - 92 (49 to 122)
-     - 88 (38 to 123)
-     - 96 (48 to 125)
+     - 88 (39 to 122)
+     - 95 (48 to 124)
    * - 1
      - 86 (46 to 114)
-     - 81 (36 to 114)
-     - 90 (45 to 117)
+     - 81 (36 to 113)
+     - 90 (45 to 116)
    * - 2
-     - 80 (43 to 107)
+     - 80 (43 to 106)
      - 76 (33 to 106)
      - 84 (42 to 110)
    * - 3
      - 75 (41 to 100)
      - 71 (31 to 99)
-     - 80 (40 to 104)
+     - 80 (40 to 103)
    * - 4
      - 71 (38 to 94)
-     - 66 (29 to 93)
+     - 66 (29 to 92)
      - 75 (38 to 98)
    * - 5
      - 67 (36 to 89)
@@ -366,11 +366,11 @@ slope of a 10 mV step. The bands meet with at least 15.0 MHz of overlap (slow),
      - 71 (36 to 93)
    * - 6
      - 63 (34 to 84)
-     - 59 (25 to 82)
+     - 59 (26 to 82)
      - 68 (34 to 88)
    * - 7
-     - 60 (32 to 80)
-     - 55 (24 to 78)
+     - 60 (33 to 79)
+     - 55 (24 to 77)
      - 64 (33 to 84)
 
 The transistor sweep of code 3 (``make sweep``, extracted core, Vtune 0.1 to 1.1 V in 0.1 V
@@ -423,8 +423,8 @@ that the small-signal loop gain sets.
 
 The ``model`` bench fits the parameters at each corner from its own runs, at points that the
 comparison never uses. The transformer alone gives L_diff. Whole-circuit runs in oscillation on
-the extracted core give C_fixed, C_unit and the varactor curve (every code at Vtune 0.35 and
-0.85 V, codes 0, 3 and 7 at 0 and 1.2 V) and the pushing (code 3 at vdd 0.5 and 0.6 V, at
+the extracted core give C_fixed, C_unit and the varactor curve (codes 0, 3 and 7 at
+Vtune 0, 0.35, 0.85 and 1.2 V) and the pushing (code 3 at vdd 0.5 and 0.6 V, at
 Vtune 0.35 and 0.85 V). An admittance sweep and a start-up run at code 3 and Vtune 0.35 V give
 Q_tank, G_loop and T_enable. The bench then compares the model with whole-circuit runs at every
 code at Vtune 0.1, 0.6 and 1.1 V, and at codes 0 and 7 at Vtune 0.6 V and both supply ends.
@@ -445,28 +445,28 @@ code at Vtune 0.1, 0.6 and 1.1 V, and at codes 0 and 7 at Vtune 0.6 V and both s
      - nH, transformer alone, secondary open, 2.44 GHz
    * - C_fixed
      - 0.5896
-     - 0.6352
-     - 0.5471
+     - 0.6351
+     - 0.5470
      - pF, oscillation runs
    * - C_unit
-     - 27.75
-     - 32.44
-     - 23.55
+     - 27.77
+     - 32.47
+     - 23.57
      - fF, oscillation runs
    * - C_var_half
-     - 26.69
-     - 27.12
-     - 25.68
+     - 26.75
+     - 27.16
+     - 25.76
      - fF, oscillation runs
    * - V_var_mid
-     - 0.587
+     - 0.588
      - 0.562
-     - 0.630
+     - 0.631
      - V, oscillation runs
    * - V_var_width
-     - 0.486
-     - 0.439
-     - 0.512
+     - 0.488
+     - 0.441
+     - 0.516
      - V, oscillation runs
    * - K_push_low
      - 4.04
@@ -479,14 +479,14 @@ code at Vtune 0.1, 0.6 and 1.1 V, and at codes 0 and 7 at Vtune 0.6 V and both s
      - 1.22
      - %/V at Vtune 0.85 V, code 3 at vdd 0.5 and 0.6 V
    * - Amp_fit
-     - 1.503
-     - 1.376
-     - 1.590
+     - 1.501
+     - 1.375
+     - 1.587
      - V peak, oscillation runs, code 3
    * - Amp_per_code
-     - -15.5
-     - -15.0
-     - -17.0
+     - -15.3
+     - -14.8
+     - -16.8
      - mV per code, oscillation runs
    * - Amp_per_volt
      - 3.07

@@ -188,8 +188,8 @@ the runs named in the results table of the README, on the extracted core unless 
        comparison never uses.
      - ``tests/test_model.py`` checks that the fitted and the compared points are disjoint at
        each corner's supply and that the pushing runs sit only at the fitting Vtune values
-       (0.35 and 0.85 V). Row ``model_agreement`` (``model`` bench) gave 0.062% at tt, 0.055%
-       at slow and 0.091% at fast on the extracted core.
+       (0.35 and 0.85 V). Row ``model_agreement`` (``model`` bench) gave 0.072% at tt, 0.049%
+       at slow and 0.099% at fast on the extracted core.
    * - 20
      - The tank's bias leaf sits outside the drawn core, so lvs of the core could take its
        subcircuit from a file that the layout never saw.

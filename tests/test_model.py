@@ -78,7 +78,7 @@ def test_fit_fails_on_a_missing_run():
 
 def test_fit_fails_on_a_garbled_frequency():
     runs = synthetic(KNOWN, 0.55)
-    runs[(5, 0.85, 0.55)] = (float("nan"), 1.5)
+    runs[(7, 0.85, 0.55)] = (float("nan"), 1.5)
     with pytest.raises(MeasureError):
         model.fit(runs, 0.55, 1.2e-9, 8.0, 2.8, 20e-9, (3, 0.35, 0.55))
 

@@ -116,7 +116,7 @@ real-number model, and `doc/datasheet.rst` gives the rest of its figures.
 | signed secondary to primary ratio | 0.2 to 0.3 | 0.248 | 0.248 | 0.247 | xfmr | schematic |
 | phase noise at 1 MHz, Leeson estimate from .noise (dBc/Hz) | stretch, -110 | -120.8 | -121.3 | -120.0 | noise | extracted core |
 | bank carry step, code 3 to 4 over code 2 to 3 | 0.5 to 1.5 | 0.932 | 0.929 | 0.936 | bank | extracted core |
-| model frequency error, 24 points and codes 0 and 7 at 0.5 and 0.6 V (%) | at most 1 | 0.062 | 0.055 | 0.091 | model | model against extracted core |
+| model frequency error, 24 points and codes 0 and 7 at 0.5 and 0.6 V (%) | at most 1 | 0.072 | 0.049 | 0.099 | model | model against extracted core |
 | model in Icarus against Verilator (%) | | 0 | 0 | 0 | model | model |
 | core area (um2) | at most 20000 | 8184 | | | | drawn core |
 
