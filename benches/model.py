@@ -37,13 +37,17 @@ def fitted_points(vdd):
     return unique(points)
 
 
+def normal(point):
+    code, vtune, vdd = point
+    return int(code), round(vtune, 6), round(vdd, 6)
+
+
 def unique(points):
     found = []
-    for point in points:
-        key = tuple(round(value, 6) for value in point)
-        if key not in found:
-            found.append(key)
-    return [(int(code), vtune, vdd) for code, vtune, vdd in found]
+    for point in map(normal, points):
+        if point not in found:
+            found.append(point)
+    return found
 
 
 def point_name(point):
@@ -118,28 +122,6 @@ def ngspice(folder, deck):
                               stderr=subprocess.STDOUT)
     if done.returncode != 0:
         raise MeasureError(f"ngspice failed in {folder} (exit {done.returncode})")
-
-
-def simulate(points, folder, header, netlist, root, jobs=JOBS):
-    """Oscillation runs at points, spread over jobs decks of one ngspice thread each.
-
-    Returns {point: (frequency Hz, differential amplitude V)}.
-    """
-    shares = [points[k::jobs] for k in range(jobs)]
-    shares = [share for share in shares if share]
-    folders = [os.path.join(folder, f"worker{k}") for k in range(len(shares))]
-    with concurrent.futures.ThreadPoolExecutor(len(shares)) as pool:
-        for done in [pool.submit(ngspice, where, oscillation_deck(share, header, netlist, root))
-                     for where, share in zip(folders, shares)]:
-            done.result()
-    results = {}
-    for where, share in zip(folders, shares):
-        for point in share:
-            name = point_name(point) + ".dat"
-            table = measure.read_table(os.path.join(where, name))
-            frequency, amplitude, _ = measure.oscillation(table, name)
-            results[point] = (frequency * 1e9, amplitude)
-    return results
 
 
 # small-signal and start-up runs at the pushing code, first fitting Vtune
@@ -280,8 +262,8 @@ def fit_pushing(runs, vdd):
     slopes = []
     for vtune in PUSHING_VTUNE:
         try:
-            ends = [runs[unique([(PUSHING_CODE, vtune, supply)])[0]] for supply in (low, high)]
-            centre = runs[unique([(PUSHING_CODE, vtune, vdd)])[0]]
+            ends = [runs[normal((PUSHING_CODE, vtune, supply))] for supply in (low, high)]
+            centre = runs[normal((PUSHING_CODE, vtune, vdd))]
         except KeyError as missing:
             raise MeasureError(f"no pushing run at {missing}")
         slopes.append((ends[1] - ends[0]) / ((high - low) * centre))
@@ -300,33 +282,28 @@ def fit_amplitude(amplitudes, vdd):
                                      [value for _, value in at_corner], [1.0] * len(at_corner))
     low, high = SUPPLY_ENDS
     try:
-        per_volt = mean((amplitudes[unique([(PUSHING_CODE, vtune, high)])[0]]
-                         - amplitudes[unique([(PUSHING_CODE, vtune, low)])[0]]) / (high - low)
-                        for vtune in PUSHING_VTUNE)
+        per_volt = measure.mean((amplitudes[normal((PUSHING_CODE, vtune, high))]
+                                 - amplitudes[normal((PUSHING_CODE, vtune, low))]) / (high - low)
+                                for vtune in PUSHING_VTUNE)
     except KeyError as missing:
         raise MeasureError(f"no pushing run at {missing}")
     return {"Amp_fit": offset, "Amp_per_code": per_code, "Amp_per_volt": per_volt}
 
 
-def mean(values):
-    values = list(values)
-    return sum(values) / len(values)
-
-
 def fit(results, vdd, inductance, q, gain, t90, probe_point):
     """Every model parameter from {(code, vtune, vdd): (frequency, amplitude)} at the fitting
     points, the transformer's inductance and the probe run's figures."""
-    missing = [point for point in fitted_points(vdd) if point not in results]
+    points = fitted_points(vdd)
+    missing = [point for point in points if point not in results]
     if missing:
         raise MeasureError(f"no fitting run at {missing[0]}")
     at_corner = {(code, vtune): results[(code, vtune, supply)][0]
-                 for code, vtune, supply in fitted_points(vdd) if abs(supply - vdd) < 1e-6}
+                 for code, vtune, supply in points if abs(supply - vdd) < 1e-6}
     parameters = {"L_diff": inductance, "Q_tank": q, "VDD_fit": vdd, "G_loop": gain,
                   "V_seed": V_SEED, "VDD_min": VDD_MIN, "VBUF_min": VBUF_MIN}
     parameters.update(fit_capacitance(at_corner, inductance))
     parameters.update(fit_pushing({key: value[0] for key, value in results.items()}, vdd))
-    parameters.update(fit_amplitude({key: value[1] for key, value in results.items()
-                                     if key in fitted_points(vdd)}, vdd))
+    parameters.update(fit_amplitude({point: results[point][1] for point in points}, vdd))
     code, vtune, supply = probe_point
     parameters["T_enable"] = t90 - growth_time(parameters, code, vtune, supply)
     return parameters
@@ -420,8 +397,6 @@ def bench(folder, header, netlist, root, vdd, vbuf):
     figures = {}
     models = {}
     for name, rows in outputs.items():
-        if len(rows) != len(inputs):
-            raise MeasureError(f"{name}: {len(rows)} results for {len(inputs)} points")
         write_csv(os.path.join(folder, f"model_{name}.csv"), ("code", "vtune", "vdd", "freq_hz", "amp_v", "t_start_s"),
                   [(row["band"], row["vtune"], row["vdd"], row["freq_hz"], row["amp_v"], row["t_start_s"])
                    for row in rows])
