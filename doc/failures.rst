@@ -127,3 +127,12 @@ precharge path now pulls vbias up from vbuf through a wide pfet while a scaled r
 pair draws less current than a resistor from vbuf sets, and turns off 50 to 110 mV below the
 target. The ``startup_cold`` bench runs this case at slow and gave 15.1 ns on the extracted
 core.
+
+First run of the model testbench
+--------------------------------
+
+The first run of the ``model`` testbench at tt made all its transistor runs and then failed
+before comparing anything, because the fitted parameter set lacked the model's two supply
+minimums (VDD_min and VBUF_min) and ``model/simulate.py`` refuses an incomplete set. The fit
+now adds both as fixed values (0.45 V and 1.5 V), and the same run then gave a frequency
+error of 0.062% at tt with the fit of that time.

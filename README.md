@@ -81,7 +81,9 @@ capacitors 24%, the pair with its dummies 3%, the switches, varactors and their 
 The figures below come from one run of `signoff run signoff/alcora.toml -j 5`, the run that CI
 makes, on the extracted core (capacitance only) with the other blocks from their schematics.
 The `xfmr` and `buffer` benches hold no core, so their figures come from the schematics alone.
-The drawn core's own clock row comes from `signoff run signoff/alcora_core.toml`. tt is
+The drawn core's own clock row comes from `signoff run signoff/alcora_core.toml`. The `bank`
+and `model` rows come from the later run that `.ci/run` makes without `-j 5`, and `make
+model-fit` gave the same model figures. tt is
 0.55 V, 1.8 V and 27 C; slow is ss, 0.5 V, 1.62 V and 0 C with high poly resistance and MIM
 capacitance; fast is ff, 0.6 V, 1.98 V and 70 C with both low. Five crossings of these ranges
 are recorded in `doc/crossings.rst`. Only the model's own agreement row compares the
