@@ -1,14 +1,23 @@
 CONFIG := signoff/alcora.toml
 PDK_ROOT ?= /opt/pdk
-BENCHES := xfmr buffer bias vco tune startup noise sweep bank
+BENCHES := xfmr buffer bias vco tune startup noise sweep bank settle settle_cold band_step
 COPY = rm -rf $(1) && mkdir -p $(1) && git ls-files | tar -cT - | tar -xC $(1)
 
 .PHONY: test typical signoff sweep startup-step lead-effect crossings layout layout-png model-fit model-sweep plots
 
-# pytest is fetched on first use, because a fresh machine lacks it
-test:
-	python3 -c 'import pytest' 2>/dev/null || python3 -m pip install -q --disable-pip-version-check --root-user-action=ignore pytest
-	python3 -m pytest -q tests
+# what the tests and plots import goes into a virtual environment under build/, because a
+# distribution's own python3 refuses pip installs into it
+PYTHON3 ?= python3
+VENV := build/venv
+PYTHON := $(VENV)/bin/python
+PIP = $(PYTHON) -m pip install -q --disable-pip-version-check
+
+$(PYTHON):
+	$(PYTHON3) -m venv $(VENV)
+
+test: $(PYTHON)
+	$(PYTHON) -c 'import pytest' 2>/dev/null || $(PIP) pytest
+	$(PYTHON) -m pytest -q tests
 
 # whole circuit at typical, every bench
 typical: layout
@@ -26,8 +35,8 @@ crossings: layout
 # t90 at a 4 ps and a 2 ps maximum step, same two mismatch samples at slow
 startup-step: layout
 	$(call COPY,build/copy/step)
-	sed -i 's/^tran 4p 402n 0 4p/tran 2p 402n 0 2p/' build/copy/step/benches/startup.sp
-	grep -q '^tran 2p 402n 0 2p' build/copy/step/benches/startup.sp
+	sed -i 's/^tran 4p 152n 0 4p/tran 2p 152n 0 2p/' build/copy/step/benches/startup.sp
+	grep -q '^tran 2p 152n 0 2p' build/copy/step/benches/startup.sp
 	signoff sim $(CONFIG) startup --corner slow --samples 2 --out build/step_4ps
 	$(MAKE) -C build/copy/step layout
 	cd build/copy/step && signoff sim $(CONFIG) startup --corner slow --samples 2 --out ../../step_2ps
@@ -53,9 +62,9 @@ model-sweep:
 	done
 
 # datasheet plots from the model runs; matplotlib is fetched on first use, because a fresh machine lacks it
-plots:
-	python3 -c 'import matplotlib' 2>/dev/null || python3 -m pip install -q --disable-pip-version-check --root-user-action=ignore matplotlib
-	python3 doc/plots.py build/model build/model_sweep doc
+plots: $(PYTHON)
+	$(PYTHON) -c 'import matplotlib' 2>/dev/null || $(PIP) matplotlib
+	$(PYTHON) doc/plots.py build/model build/model_sweep doc
 
 signoff: layout
 	signoff run $(CONFIG)

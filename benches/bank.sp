@@ -2,8 +2,8 @@ alcora bank carry, band codes 2, 3 and 4 at vtune 0.6 V
 .include $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 .include $ROOT/spice/alcora_vco.spice
 
-* kick near full amplitude, about 1 V differential
-.param code=2 vt=0.6 enabled=0 seed_ua=36000 cold=0
+* kicked from the operating point with en held high, about 1 V differential
+.param code=2 vt=0.6 enabled=1 seed_ua=36000 cold=0
 .include $ROOT/benches/fixture.inc
 
 .control
@@ -15,7 +15,7 @@ save xvco.tank_p xvco.tank_n xvco.src_p xvco.src_n
 foreach code 2 3 4
   alterparam code = $code
   reset
-  tran 4p 50n 0 4p
+  tran 4p 58n 0 4p
   let tank_p = v(xvco.tank_p)
   let tank_n = v(xvco.tank_n)
   let src_p = v(xvco.src_p)

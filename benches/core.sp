@@ -6,8 +6,8 @@ alcora drawn core with its transformer, bias, tank bias and buffers, band code 3
 .include $ROOT/spice/alcora_buffer.spice
 .include $ROOT/spice/alcora_vco.spice
 
-* 1 mV seed: 36 uA for 20 ps on about 1.4 pF a side
-.param code=3 vt=0.6 enabled=0 seed_ua=36 cold=0
+* kicked from the operating point with en held high, about 1 V differential
+.param code=3 vt=0.6 enabled=1 seed_ua=36000 cold=0
 .include $ROOT/benches/fixture.inc
 
 .control
@@ -16,7 +16,7 @@ set wr_singlescale
 set wr_vecnames
 option numdgt=9
 save xvco.tank_p xvco.tank_n xvco.src_p xvco.src_n
-tran 4p 70n 0 4p
+tran 4p 58n 0 4p
 let tank_p = v(xvco.tank_p)
 let tank_n = v(xvco.tank_n)
 let src_p = v(xvco.src_p)

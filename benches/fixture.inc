@@ -10,11 +10,12 @@ vvref vref 0 {vbuf}
 * controls from 1.8 V cmos drivers, en rising at 2 ns unless held high
 ven en_drive 0 pulse({enabled*vbuf} {vbuf} 2n 100p 100p 1 2)
 ren en_drive en 500
-vband0 band0_drive 0 {vbuf*(code-2*floor(code/2))}
+* band sources are one-segment pwl, so that a deck can step the code with alter
+vband0 band0_drive 0 pwl(0 {vbuf*(code-2*floor(code/2))} 1 {vbuf*(code-2*floor(code/2))})
 rband0 band0_drive band0 1k
-vband1 band1_drive 0 {vbuf*(floor(code/2)-2*floor(code/4))}
+vband1 band1_drive 0 pwl(0 {vbuf*(floor(code/2)-2*floor(code/4))} 1 {vbuf*(floor(code/2)-2*floor(code/4))})
 rband1 band1_drive band1 1k
-vband2 band2_drive 0 {vbuf*floor(code/4)}
+vband2 band2_drive 0 pwl(0 {vbuf*floor(code/4)} 1 {vbuf*floor(code/4)})
 rband2 band2_drive band2 1k
 
 * loop filter output

@@ -14,6 +14,15 @@ SEED_LEAD = 150e-12
 MIN_CYCLES = 50
 DISABLED_WINDOW = 1.5e-9
 EDGE_GUARD = 0.2e-9
+# kicked runs start from the operating point with en high, the seed at 2 ns, and are measured
+# from 30 ns after it
+KICK_START = 32e-9
+SETTLE_BAND = 5e-4
+SETTLE_CYCLES = 20
+WINDOW_CYCLES = 40
+EARLY_WINDOW = (230e-9, 250e-9)
+LATE_WINDOW = (500e-9, 520e-9)
+STEP_FINAL = 20e-9
 
 
 class MeasureError(Exception):
@@ -292,6 +301,38 @@ def bands(results):
     }
 
 
+def frequency_between(rises, start, stop, least=WINDOW_CYCLES):
+    """Mean frequency of the whole cycles between the first and the last rising crossing that lie
+    between start and stop."""
+    inside = [t for t in rises if start <= t <= stop]
+    if len(inside) < least + 1:
+        raise MeasureError(f"{max(len(inside) - 1, 0)} cycles from {start * 1e9:.1f} to {stop * 1e9:.1f} ns, need {least}")
+    return (len(inside) - 1) / (inside[-1] - inside[0])
+
+
+def settled_after(rises, final, start, stop, band=SETTLE_BAND, cycles=SETTLE_CYCLES):
+    """Time from start until the mean frequency of every run of cycles consecutive cycles up to
+    stop stays within band (a fraction) of final."""
+    edges = [t for t in rises if start <= t <= stop]
+    if len(edges) <= cycles:
+        raise MeasureError(f"{len(edges)} rising edges after {start * 1e9:.1f} ns, need more than {cycles}")
+    late = start
+    for first, last in zip(edges, edges[cycles:]):
+        if abs(cycles / (last - first) / final - 1) > band:
+            late = last
+    return late - start
+
+
+def bank_fall(results, vtune=0.6):
+    """Least fall of the frequency from each band code to the next at vtune, in MHz, from
+    {(code, vtune): (f_ghz, ...)}; negative where a step rises."""
+    codes = sorted(code for code, level in results if abs(level - vtune) < 1e-6)
+    if codes != list(range(8)):
+        raise MeasureError(f"codes {codes} at Vtune {vtune} V, need 0 to 7")
+    at = {code: results[(code, level)][0] for code, level in results if abs(level - vtune) < 1e-6}
+    return min(at[code] - at[code + 1] for code in codes[:-1]) * 1e3
+
+
 # benches
 
 def enable_time(time, en, vbuf):
@@ -305,12 +346,11 @@ def bench_vco(folder):
     table = read_table(os.path.join(folder, "vco.dat"))
     time = column(table, "time")
     vbuf = mean(column(table, "vbuf"))
-    t_enable = enable_time(time, column(table, "en"), vbuf)
     figures = {}
-    frequency, duty, first, last = clock(time, column(table, "clk_p"), vbuf, t_enable)
+    frequency, duty, first, last = clock(time, column(table, "clk_p"), vbuf, KICK_START)
     figures["clk_ghz"] = frequency * 1e-9
     figures["duty_pct"] = duty
-    _, duty_n, _, _ = clock(time, column(table, "clk_n"), vbuf, t_enable)
+    _, duty_n, _, _ = clock(time, column(table, "clk_n"), vbuf, KICK_START)
     figures["duty_n_pct"] = duty_n
     power = average(time, column(table, "power"), first, last)
     figures["power_mw"] = power * 1e3
@@ -324,11 +364,6 @@ def bench_vco(folder):
                               + window(time, column(table, "src_n"), first, last))
     ripple = window(time, column(table, "vtune_int"), first, last)
     figures["vtune_ripple_mv"] = (max(ripple) - min(ripple)) * 1e3
-    before = t_enable - DISABLED_WINDOW
-    if before < time[0]:
-        raise MeasureError("the record starts too close to enable for the disabled currents")
-    figures["i_vdd_off_ua"] = average(time, column(table, "i_vdd"), before, t_enable - EDGE_GUARD) * 1e6
-    figures["i_vbuf_off_ua"] = average(time, column(table, "i_vbuf"), before, t_enable - EDGE_GUARD) * 1e6
     return figures
 
 
@@ -346,11 +381,11 @@ def bench_startup(folder):
     return startup(time, differential, t_enable)
 
 
-def oscillation(table, name):
-    """Frequency, mean peak amplitude and lowest source voltage over the second half of a run."""
+def oscillation(table, name, start=KICK_START):
+    """Frequency, mean peak amplitude and lowest source voltage of a kicked run, from start to the
+    end of the run."""
     time = column(table, "time")
     differential = [p - n for p, n in zip(column(table, "tank_p"), column(table, "tank_n"))]
-    start = time[-1] / 2
     rises = [t for t in crossings(time, differential, 0.0, True) if t >= start]
     if len(rises) < MIN_CYCLES + 1:
         raise MeasureError(f"{name}: {max(len(rises) - 1, 0)} cycles, need {MIN_CYCLES}")
@@ -370,16 +405,15 @@ TERMINALS = {
 }
 
 
-def stress(table):
-    """Largest |Vgs| and |Vgd| of each kind of device, and the lowest switch node voltage, over
-    the second half of a run.
+def stress(table, start=KICK_START):
+    """Largest |Vgs| and |Vgd| of each kind of device, and the lowest switch node voltage, of a
+    kicked run from start.
 
-    The first half holds the bench's kick, a 36 mA pulse that no state of the circuit makes, so
-    it is left out as it is for the frequency. A bank switch whose gate sits high is on, with the
-    buffer rail across its oxide by design, so on and off switches are reported apart.
+    The record before start holds the bench's kick, a 36 mA pulse that no state of the circuit
+    makes, so it is left out as it is for the frequency. A bank switch whose gate sits high is on,
+    with the buffer rail across its oxide by design, so on and off switches are reported apart.
     """
     time = column(table, "time")
-    start = time[-1] / 2
     steady = {name: window(time, values, start, time[-1]) for name, values in table.items()}
     figures = {}
     for kind, devices in TERMINALS.items():
@@ -433,6 +467,7 @@ def bench_tune(folder):
     if len(results) != 24:
         raise MeasureError(f"{len(results)} tuning runs found, need 24")
     figures = bands(results)
+    figures["fall_min_mhz"] = bank_fall(results)
     figures["amp_code0_high_v"] = results[(0, 1.1)][1]
     figures["amp_code7_low_v"] = results[(7, 0.1)][1]
     figures.update(worst(stresses))
@@ -453,7 +488,7 @@ def bench_noise(folder):
     table = read_table(os.path.join(folder, "amplitude.dat"))
     time = column(table, "time")
     differential = [p - n for p, n in zip(column(table, "tank_p"), column(table, "tank_n"))]
-    amplitude = mean_peak(peaks(time, differential), time[-1] / 2, time[-1])
+    amplitude = mean_peak(peaks(time, differential), KICK_START, time[-1])
     kelvin = float(os.environ.get("SIGNOFF_TEMP", "27")) + 273.15
     estimate, factor, power = leeson(current, conductance, amplitude, q, f0, 1e6, kelvin)
     return {
@@ -590,6 +625,86 @@ def bench_bank(folder):
     }
 
 
+def disabled_currents(time, table, t_enable):
+    """Supply currents averaged over the record before en, less a guard before its edge."""
+    stop = t_enable - EDGE_GUARD
+    if stop - time[0] < DISABLED_WINDOW:
+        raise MeasureError("the record starts too close to enable for the disabled currents")
+    return {"i_vdd_off_ua": average(time, column(table, "i_vdd"), time[0], stop) * 1e6,
+            "i_vbuf_off_ua": average(time, column(table, "i_vbuf"), time[0], stop) * 1e6}
+
+
+def bench_settle_cold(folder):
+    """Clock and tank frequency after en in windows near 250 ns and at least 250 ns later, the
+    time from en to 0.05% of the later one, and the disabled currents."""
+    table = read_table(os.path.join(folder, "settle.dat"))
+    time = column(table, "time")
+    vbuf = mean(column(table, "vbuf"))
+    t_enable = enable_time(time, column(table, "en"), vbuf)
+    if time[-1] < t_enable + LATE_WINDOW[1]:
+        raise MeasureError("the record ends before the late window")
+    clock_rises = crossings(time, column(table, "clk_p"), vbuf / 2, True)
+    tank_rises = crossings(time, column(table, "tank_d"), 0.0, True)
+    early = frequency_between(clock_rises, t_enable + EARLY_WINDOW[0], t_enable + EARLY_WINDOW[1])
+    late = frequency_between(clock_rises, t_enable + LATE_WINDOW[0], t_enable + LATE_WINDOW[1])
+    tank = frequency_between(tank_rises, t_enable + LATE_WINDOW[0], t_enable + LATE_WINDOW[1])
+    figures = {
+        "settle_err_pct": 100 * abs(early / late - 1),
+        "settle_ns": settled_after(clock_rises, late, t_enable, time[-1]) * 1e9,
+        "clk_early_ghz": early * 1e-9,
+        "clk_late_ghz": late * 1e-9,
+        "tank_late_ghz": tank * 1e-9,
+    }
+    figures.update(disabled_currents(time, table, t_enable))
+    return figures
+
+
+def bench_settle(folder):
+    """As bench_settle_cold, and how far a run kicked from the operating point with en high reads
+    from the settled frequency, at the clock pin as the vco bench measures it and at the tank."""
+    figures = bench_settle_cold(folder)
+    table = read_table(os.path.join(folder, "kicked.dat"))
+    time = column(table, "time")
+    vbuf = mean(column(table, "vbuf"))
+    clock_frequency = clock(time, column(table, "clk_p"), vbuf, KICK_START)[0]
+    tank_rises = crossings(time, column(table, "tank_d"), 0.0, True)
+    tank_frequency = frequency_between(tank_rises, KICK_START, time[-1], MIN_CYCLES)
+    figures["kick_err_pct"] = 100 * abs(clock_frequency / (figures["clk_late_ghz"] * 1e9) - 1)
+    figures["kick_tank_err_pct"] = 100 * abs(tank_frequency / (figures["tank_late_ghz"] * 1e9) - 1)
+    return figures
+
+
+def band_code(levels, vbuf):
+    return sum(1 << bit for bit, level in enumerate(levels) if level > vbuf / 2)
+
+
+def bench_band_step(folder):
+    """Time from each band change to 0.05% of the frequency over the last 20 ns before the next."""
+    table = read_table(os.path.join(folder, "band_step.dat"))
+    time = column(table, "time")
+    vbuf = mean(column(table, "vbuf"))
+    bits = [column(table, f"band{bit}") for bit in range(3)]
+    changes = sorted({t for values in bits for rising in (True, False)
+                      for t in crossings(time, values, vbuf / 2, rising)})
+    steps = []
+    for t in changes:
+        if not steps or t - steps[-1] > 1e-9:
+            steps.append(t)
+    if not steps:
+        raise MeasureError("the band code never changes")
+    rises = crossings(time, column(table, "clk_p"), vbuf / 2, True)
+    figures = {}
+    ends = steps[1:] + [time[-1]]
+    for start, stop in zip(steps, ends):
+        before = band_code([interpolate(time, values, start - 1e-9) for values in bits], vbuf)
+        after = band_code([interpolate(time, values, stop - 1e-9) for values in bits], vbuf)
+        final = frequency_between(rises, stop - STEP_FINAL, stop)
+        figures[f"step_{before}_{after}_ns"] = settled_after(rises, final, start, stop) * 1e9
+        figures[f"f_code{after}_ghz"] = final * 1e-9
+    figures["step_max_ns"] = max(value for name, value in figures.items() if name.startswith("step_"))
+    return figures
+
+
 FAILING = {
     "core": {"f_ghz": 0.0},
     "vco": {"clk_ghz": 0.0, "duty_pct": 0.0, "power_mw": FAIL_HIGH},
@@ -597,16 +712,21 @@ FAILING = {
     "noise": {"pn_1mhz_dbc": FAIL_HIGH},
     "sweep": {"kvco_min_mhz_v": FAIL_LOW},
     "bank": {"carry_step_ratio": FAIL_LOW},
+    "settle": {"settle_err_pct": FAIL_HIGH, "kick_err_pct": FAIL_HIGH, "kick_tank_err_pct": FAIL_HIGH,
+               "i_vdd_off_ua": FAIL_HIGH, "i_vbuf_off_ua": FAIL_HIGH},
+    "settle_cold": {"settle_err_pct": FAIL_HIGH, "i_vdd_off_ua": FAIL_HIGH, "i_vbuf_off_ua": FAIL_HIGH},
+    "band_step": {"step_max_ns": FAIL_HIGH},
     "bias": {"loop_gain": 0.0},
     "buffer": {"settle_ns": FAIL_HIGH, "loop_pm_deg": FAIL_LOW, "duty_pct": 0.0},
     "xfmr": {"q_primary": 0.0, "q_secondary": 0.0, "ratio_sp": 0.0},
     "tune": {"f_low_ghz": FAIL_HIGH, "f_high_ghz": 0.0, "overlap_min_mhz": FAIL_LOW,
              "amp_min_v": 0.0, "vs_min_v": FAIL_LOW, "loop_gain_min": 0.0,
-             "oxide_max_v": FAIL_HIGH},
+             "oxide_max_v": FAIL_HIGH, "fall_min_mhz": FAIL_LOW},
 }
 BENCHES = {"core": bench_core, "vco": bench_vco, "startup": bench_startup, "tune": bench_tune, "noise": bench_noise,
            "sweep": bench_sweep, "bias": bench_bias,
-           "buffer": bench_buffer, "xfmr": bench_xfmr, "bank": bench_bank}
+           "buffer": bench_buffer, "xfmr": bench_xfmr, "bank": bench_bank,
+           "settle": bench_settle, "settle_cold": bench_settle_cold, "band_step": bench_band_step}
 
 
 def main(argv):

@@ -1,39 +1,46 @@
 #!/usr/bin/env python3
 """Real-number model bench: parameters fitted from whole-circuit runs at one corner, the model run
-in Icarus and Verilator, and its frequency compared with transistor runs at other points."""
+in Icarus and Verilator, and its frequency and supply pushing compared with transistor runs at
+other points."""
 
 import concurrent.futures
 import math
 import os
-import subprocess
+import resource
 import sys
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 import measure  # noqa: E402
+import spice_run  # noqa: E402
 from measure import MeasureError  # noqa: E402
 
 CODES = tuple(range(8))
 COMPARED_VTUNE = (0.1, 0.6, 1.1)
 SUPPLY_ENDS = (0.5, 0.6)
-FIT_CODES = (0, 3, 7)
-FIT_VTUNE = (0.0, 0.35, 0.85, 1.2)
-PUSHING_VTUNE = (0.35, 0.85)
-PUSHING_CODE = 3
-ENDS_VTUNE = 0.6
+PUSHING_CODES = (0, 3, 7)
+TANK_POINTS = ((3, 0.0), (0, 0.0), (0, 1.2))
+PUSHING_POINTS = ((3, 0.35), (7, 0.85))
+PROBE_POINT = (7, 0.0)
+REFERENCE_CODE = 3
 JOBS = 3
+
+# the pushing row: 20% of the transistors' change, or 0.5 MHz where that is larger
+PUSHING_TOLERANCE = 0.2
+PUSHING_FLOOR_HZ = 0.5e6
 
 
 # points, as (code, vtune, vdd)
 
 def compared_points(vdd):
     points = [(code, vtune, vdd) for code in CODES for vtune in COMPARED_VTUNE]
-    points += [(code, ENDS_VTUNE, supply) for code in (0, 7) for supply in SUPPLY_ENDS]
+    points += [(code, vtune, supply) for code in PUSHING_CODES for vtune in COMPARED_VTUNE
+               for supply in SUPPLY_ENDS]
     return unique(points)
 
 
 def fitted_points(vdd):
-    points = [(code, vtune, vdd) for code in FIT_CODES for vtune in FIT_VTUNE]
-    points += [(PUSHING_CODE, vtune, supply) for vtune in PUSHING_VTUNE for supply in SUPPLY_ENDS]
+    points = [(code, vtune, vdd) for code, vtune in TANK_POINTS]
+    points += [(code, vtune, supply) for code, vtune in PUSHING_POINTS for supply in SUPPLY_ENDS]
     return unique(points)
 
 
@@ -63,7 +70,7 @@ DECK_OPENING = """alcora model bench, {title}
 .include {root}/spice/alcora_vco.spice
 
 * {seed}
-.param code={code} vt={vtune} enabled=0 seed_ua={seed_ua} cold=0
+.param code={code} vt={vtune} enabled={enabled} seed_ua={seed_ua} cold=0
 .include {root}/benches/fixture.inc
 
 .control
@@ -73,13 +80,14 @@ set wr_vecnames
 option numdgt=9
 save {saves}
 """
-KICK = "kick near full amplitude, about 1 V differential"
-SEED = "1 mV seed: 36 uA for 20 ps on about 1.4 pF a side"
+KICK = "en held high from the operating point, kicked near full amplitude at 2 ns"
+SEED = "1 mV seed at en: 36 uA for 20 ps on about 1.4 pF a side"
+TANK_SAVES = "xvco.tank_p xvco.tank_n xvco.src_p xvco.src_n"
 
 
-def opening(title, header, netlist, root, code, vtune, seed, seed_ua, saves):
+def opening(title, header, netlist, root, code, vtune, enabled, seed, seed_ua, saves):
     return DECK_OPENING.format(title=title, header=header, netlist=netlist, root=root, code=code,
-                               vtune=vtune, seed=seed, seed_ua=seed_ua, saves=saves)
+                               vtune=vtune, enabled=enabled, seed=seed, seed_ua=seed_ua, saves=saves)
 
 
 DECK_POINT = """
@@ -87,7 +95,7 @@ alterparam code = {code}
 alterparam vt = {vtune}
 alterparam vdd = {vdd}
 reset
-tran 4p 50n 0 4p
+tran 4p 58n 0 4p
 let tank_p = v(xvco.tank_p)
 let tank_n = v(xvco.tank_n)
 let src_p = v(xvco.src_p)
@@ -98,8 +106,8 @@ destroy all
 
 
 def oscillation_deck(points, header, netlist, root):
-    text = opening("whole circuit in oscillation", header, netlist, root, 0, 0.6, KICK, 36000,
-                   "xvco.tank_p xvco.tank_n xvco.src_p xvco.src_n")
+    text = opening("whole circuit in oscillation", header, netlist, root, 0, 0.6, 1, KICK, 36000,
+                   TANK_SAVES)
     for point in points:
         code, vtune, vdd = point
         text += DECK_POINT.format(code=code, vtune=vtune, vdd=vdd, name=point_name(point))
@@ -113,18 +121,7 @@ def transformer_deck(header, netlist, root):
             + body)
 
 
-def ngspice(folder, deck):
-    os.makedirs(folder, exist_ok=True)
-    with open(os.path.join(folder, "run.sp"), "w") as handle:
-        handle.write(deck)
-    with open(os.path.join(folder, "run.log"), "w") as log:
-        done = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, stdout=log,
-                              stderr=subprocess.STDOUT)
-    if done.returncode != 0:
-        raise MeasureError(f"ngspice failed in {folder} (exit {done.returncode})")
-
-
-# small-signal and start-up runs at the pushing code, first fitting Vtune
+# admittance and start-up at the probe point
 
 ADMITTANCE = """alterparam enabled = {enabled}
 reset
@@ -138,7 +135,7 @@ STARTUP = """
 * start-up from en at 2 ns
 alterparam enabled = 0
 reset
-tran 4p 70n 0 4p
+tran 4p 152n 0 4p
 let tank_p = v(xvco.tank_p)
 let tank_n = v(xvco.tank_n)
 wrdata startup.dat en vbuf tank_p tank_n
@@ -148,7 +145,7 @@ wrdata startup.dat en vbuf tank_p tank_n
 
 
 def probe_deck(header, netlist, root, code, vtune):
-    return opening("tank admittance and start-up", header, netlist, root, code, vtune, SEED, 36,
+    return opening("tank admittance and start-up", header, netlist, root, code, vtune, 0, SEED, 36,
                    "en vbuf xvco.tank_p xvco.tank_n") \
         + "\n* admittance with the pair off and at its bias point\n" \
         + ADMITTANCE.format(enabled=0, state="off") + ADMITTANCE.format(enabled=1, state="on") + STARTUP
@@ -164,26 +161,36 @@ def probe_figures(folder):
     start = measure.bench_startup(folder)
     if start["t90_ns"] >= measure.FAIL_HIGH:
         raise MeasureError("the probe run did not settle")
-    return gain, q, start["t90_ns"] * 1e-9, start["amp_final_v"]
+    return gain, q, start["t90_ns"] * 1e-9
 
 
 # the model's frequency, as model/alcora_vco.sv computes it
 
+def varactor_shape(parameters, vtune):
+    return math.tanh((parameters["V_var_mid"] - vtune) / parameters["V_var_width"])
+
+
 def capacitance(parameters, code, vtune):
-    varactors = parameters["C_var_half"] * math.tanh(
-        (parameters["V_var_mid"] - vtune) / parameters["V_var_width"])
+    """Tank capacitance at the fitting supply."""
+    varactors = parameters["C_var_half"] * varactor_shape(parameters, vtune)
     return parameters["C_fixed"] + code * parameters["C_unit"] + varactors
 
 
-def pushing(parameters, vtune):
-    low, high = parameters["V_push_low"], parameters["V_push_high"]
-    slope = (parameters["K_push_high"] - parameters["K_push_low"]) / (high - low)
-    return parameters["K_push_low"] + slope * (vtune - low)
+def curvature(parameters, vtune):
+    """Second derivative of the varactor curve in vtune."""
+    shape = varactor_shape(parameters, vtune)
+    return -2 * parameters["C_var_half"] * shape * (1 - shape ** 2) / parameters["V_var_width"] ** 2
+
+
+def supply_capacitance(parameters, vtune):
+    """Change of the tank capacitance per volt of vdd."""
+    return parameters["C_push"] + parameters["V_push_swing"] * curvature(parameters, vtune)
 
 
 def frequency(parameters, code, vtune, vdd):
-    tank = 1 / (2 * math.pi * math.sqrt(parameters["L_diff"] * capacitance(parameters, code, vtune)))
-    return tank * (1 + pushing(parameters, vtune) * (vdd - parameters["VDD_fit"]))
+    tank = (capacitance(parameters, code, vtune)
+            + supply_capacitance(parameters, vtune) * (vdd - parameters["VDD_fit"]))
+    return 1 / (2 * math.pi * math.sqrt(parameters["L_diff"] * tank))
 
 
 # fitting
@@ -215,21 +222,25 @@ def least_squares(basis, targets, weights):
     return solve(normal, right)
 
 
-def fit_capacitance(runs, inductance):
-    """C_fixed, C_unit and the varactors' tanh curve from {(code, vtune): frequency}.
+def tank_capacitance(inductance, frequency_hz):
+    return 1 / (inductance * (2 * math.pi * frequency_hz) ** 2)
 
-    Each run's tank capacitance is 1 / (L w^2). For a given centre and width of the curve the
-    three capacitances are a linear least-squares fit, weighted to relative error; the centre and
-    width are found by a grid and then a pattern search on the same residual.
+
+def fit_capacitance(capacitances):
+    """C_fixed, C_unit and the varactors' tanh curve from {(code, vtune): tank capacitance}.
+
+    For a given centre and width of the curve the three capacitances are a linear least-squares
+    fit, weighted to relative error. The centre and width are found by a grid and then a pattern
+    search on the same residual.
     """
-    codes = {code for code, _ in runs}
-    levels = {round(vtune, 6) for _, vtune in runs}
+    codes = {code for code, _ in capacitances}
+    levels = {round(vtune, 6) for _, vtune in capacitances}
     if len(codes) < 2 or len(levels) < 4:
         raise MeasureError(f"{len(codes)} codes and {len(levels)} Vtune values, need 2 and 4")
-    if any(not value > 0 for value in runs.values()):
-        raise MeasureError("a fitting frequency is not positive")
-    keys = sorted(runs)
-    targets = [1 / (inductance * (2 * math.pi * runs[key]) ** 2) for key in keys]
+    if any(not value > 0 for value in capacitances.values()):
+        raise MeasureError("a fitting capacitance is not positive")
+    keys = sorted(capacitances)
+    targets = [capacitances[key] for key in keys]
     weights = [1 / target ** 2 for target in targets]
 
     def solve_at(middle, width):
@@ -255,39 +266,37 @@ def fit_capacitance(runs, inductance):
             "V_var_mid": middle, "V_var_width": width}
 
 
-def fit_pushing(runs, vdd):
-    """Fractional frequency change per volt of vdd at the pushing code, at each fitting Vtune,
-    from {(code, vtune, vdd): frequency}."""
-    low, high = SUPPLY_ENDS
-    slopes = []
-    for vtune in PUSHING_VTUNE:
-        try:
-            ends = [runs[normal((PUSHING_CODE, vtune, supply))] for supply in (low, high)]
-            centre = runs[normal((PUSHING_CODE, vtune, vdd))]
-        except KeyError as missing:
-            raise MeasureError(f"no pushing run at {missing}")
-        slopes.append((ends[1] - ends[0]) / ((high - low) * centre))
-    return {"K_push_low": slopes[0], "K_push_high": slopes[1],
-            "V_push_low": PUSHING_VTUNE[0], "V_push_high": PUSHING_VTUNE[1]}
+def fit_pushing(slopes, parameters):
+    """C_push and V_push_swing from {(code, vtune): tank capacitance change per volt of vdd}, with
+    the varactor curve already in parameters."""
+    keys = sorted(slopes)
+    if len({vtune for _, vtune in keys}) < 2:
+        raise MeasureError("pushing runs at fewer than two Vtune values")
+    basis = [(1.0, curvature(parameters, vtune)) for _, vtune in keys]
+    common, swing = least_squares(basis, [slopes[key] for key in keys], [1.0] * len(keys))
+    return {"C_push": common, "V_push_swing": swing}
 
 
-def fit_amplitude(amplitudes, vdd):
-    """Amplitude at the pushing code and the corner's vdd, and its slopes per code and per volt,
-    from {(code, vtune, vdd): amplitude} at the fitting Vtune values."""
-    at_corner = [(code, amplitudes[key]) for key in amplitudes for code in [key[0]]
-                 if abs(key[2] - vdd) < 1e-6 and round(key[1], 6) in FIT_VTUNE]
-    if len({code for code, _ in at_corner}) < 2:
-        raise MeasureError("amplitudes at fewer than two codes")
-    offset, per_code = least_squares([(1.0, code - PUSHING_CODE) for code, _ in at_corner],
-                                     [value for _, value in at_corner], [1.0] * len(at_corner))
+def supply_line(values, code, vtune, vdd):
+    """A value at vdd and its slope per volt, from the runs at both supply ends."""
     low, high = SUPPLY_ENDS
     try:
-        per_volt = measure.mean((amplitudes[normal((PUSHING_CODE, vtune, high))]
-                                 - amplitudes[normal((PUSHING_CODE, vtune, low))]) / (high - low)
-                                for vtune in PUSHING_VTUNE)
+        at_low, at_high = (values[normal((code, vtune, supply))] for supply in SUPPLY_ENDS)
     except KeyError as missing:
-        raise MeasureError(f"no pushing run at {missing}")
-    return {"Amp_fit": offset, "Amp_per_code": per_code, "Amp_per_volt": per_volt}
+        raise MeasureError(f"no pushing run at {missing}") from None
+    slope = (at_high - at_low) / (high - low)
+    return at_low + slope * (vdd - low), slope
+
+
+def fit_amplitude(amplitudes, slopes):
+    """Amplitude at the reference code and its slope per code from {(code, vtune): amplitude} at
+    the corner's vdd, and its mean slope per volt of vdd."""
+    if len({code for code, _ in amplitudes}) < 2:
+        raise MeasureError("amplitudes at fewer than two codes")
+    keys = sorted(amplitudes)
+    offset, per_code = least_squares([(1.0, code - REFERENCE_CODE) for code, _ in keys],
+                                     [amplitudes[key] for key in keys], [1.0] * len(keys))
+    return {"Amp_fit": offset, "Amp_per_code": per_code, "Amp_per_volt": measure.mean(slopes)}
 
 
 def fit(results, vdd, inductance, q, gain, t90, probe_point):
@@ -297,13 +306,26 @@ def fit(results, vdd, inductance, q, gain, t90, probe_point):
     missing = [point for point in points if point not in results]
     if missing:
         raise MeasureError(f"no fitting run at {missing[0]}")
-    at_corner = {(code, vtune): results[(code, vtune, supply)][0]
-                 for code, vtune, supply in points if abs(supply - vdd) < 1e-6}
+    for point in points:
+        if not all(math.isfinite(value) and value > 0 for value in results[point]):
+            raise MeasureError(f"fitting run at {point} gave {results[point]}")
+    capacitances = {point: tank_capacitance(inductance, results[point][0]) for point in points}
+    amplitudes = {point: results[point][1] for point in points}
+
+    # tank and amplitude at the corner's vdd, pushing pairs brought to it along their line
+    tank = {(code, vtune): capacitances[normal((code, vtune, vdd))] for code, vtune in TANK_POINTS}
+    amplitude_at = {(code, vtune): amplitudes[normal((code, vtune, vdd))] for code, vtune in TANK_POINTS}
+    slopes, amplitude_slopes = {}, []
+    for code, vtune in PUSHING_POINTS:
+        tank[(code, vtune)], slopes[(code, vtune)] = supply_line(capacitances, code, vtune, vdd)
+        amplitude_at[(code, vtune)], slope = supply_line(amplitudes, code, vtune, vdd)
+        amplitude_slopes.append(slope)
+
     parameters = {"L_diff": inductance, "Q_tank": q, "VDD_fit": vdd, "G_loop": gain,
                   "V_seed": V_SEED, "VDD_min": VDD_MIN, "VBUF_min": VBUF_MIN}
-    parameters.update(fit_capacitance(at_corner, inductance))
-    parameters.update(fit_pushing({key: value[0] for key, value in results.items()}, vdd))
-    parameters.update(fit_amplitude({point: results[point][1] for point in points}, vdd))
+    parameters.update(fit_capacitance(tank))
+    parameters.update(fit_pushing(slopes, parameters))
+    parameters.update(fit_amplitude(amplitude_at, amplitude_slopes))
     code, vtune, supply = probe_point
     parameters["T_enable"] = t90 - growth_time(parameters, code, vtune, supply)
     return parameters
@@ -316,7 +338,7 @@ VBUF_MIN = 1.5
 
 
 def amplitude(parameters, code, vdd):
-    return (parameters["Amp_fit"] + parameters["Amp_per_code"] * (code - PUSHING_CODE)
+    return (parameters["Amp_fit"] + parameters["Amp_per_code"] * (code - REFERENCE_CODE)
             + parameters["Amp_per_volt"] * (vdd - parameters["VDD_fit"]))
 
 
@@ -330,13 +352,47 @@ def growth_time(parameters, code, vtune, vdd):
 
 # comparison
 
+def checked_pair(transistor, model):
+    if not model or set(transistor) != set(model):
+        raise MeasureError("the model and the transistor runs cover different points")
+    for values in (transistor, model):
+        bad = [point for point in sorted(values) if not math.isfinite(values[point])]
+        if bad:
+            raise MeasureError(f"no number at {bad[0]}: {values[bad[0]]}")
+
+
 def worst_error(transistor, model):
     """Signed percentage error of the model at the point where it is largest, and that point."""
-    if set(transistor) != set(model) or not model:
-        raise MeasureError("the model and the transistor runs cover different points")
+    checked_pair(transistor, model)
     errors = {point: 100 * (model[point] - transistor[point]) / transistor[point] for point in model}
     point = max(sorted(errors), key=lambda key: abs(errors[key]))
     return errors[point], point
+
+
+def supply_steps(frequencies, codes=PUSHING_CODES, levels=COMPARED_VTUNE):
+    """Frequency change from the low to the high supply end, {(code, vtune): hertz}, from
+    {(code, vtune, vdd): frequency}."""
+    steps = {}
+    for code in codes:
+        for vtune in levels:
+            try:
+                low, high = (frequencies[normal((code, vtune, supply))] for supply in SUPPLY_ENDS)
+            except KeyError as missing:
+                raise MeasureError(f"no run at {missing} for the supply step") from None
+            if not (math.isfinite(low) and math.isfinite(high) and low > 0 and high > 0):
+                raise MeasureError(f"no frequency at code {code}, Vtune {vtune}: {low}, {high}")
+            steps[(code, round(vtune, 6))] = high - low
+    return steps
+
+
+def pushing_error(transistor, model):
+    """Largest |model - transistor| / max(0.2 |transistor|, 0.5 MHz) over the supply steps
+    {(code, vtune): hertz}, and the (code, vtune) where it lies."""
+    checked_pair(transistor, model)
+    ratios = {point: abs(model[point] - transistor[point])
+              / max(PUSHING_TOLERANCE * abs(transistor[point]), PUSHING_FLOOR_HZ) for point in model}
+    point = max(sorted(ratios), key=lambda key: ratios[key])
+    return ratios[point], point
 
 
 # bench
@@ -349,10 +405,8 @@ def write_csv(path, header, rows):
                                   for value in row) + "\n")
 
 
-def run_all(tasks, jobs=JOBS):
-    with concurrent.futures.ThreadPoolExecutor(jobs) as pool:
-        for done in [pool.submit(ngspice, where, deck) for where, deck in tasks]:
-            done.result()
+def pushing_name(code, vtune, source):
+    return f"pushing_code{code}_vtune{round(vtune * 1000)}mv_{source}_mhz_v"
 
 
 def bench(folder, header, netlist, root, vdd, vbuf):
@@ -362,14 +416,17 @@ def bench(folder, header, netlist, root, vdd, vbuf):
     fitting, compared = fitted_points(vdd), compared_points(vdd)
     if set(fitting) & set(compared):
         raise MeasureError("a compared point is also fitted")
+    probe_point = normal(PROBE_POINT + (vdd,))
+    if probe_point in fitting + compared:
+        raise MeasureError("the probe point is also an oscillation point")
+
     points = fitting + compared
-    chunks = [points[k::2 * JOBS] for k in range(2 * JOBS)]
-    probe_point = (PUSHING_CODE, PUSHING_VTUNE[0], vdd)
-    tasks = [(os.path.join(folder, "transformer"), transformer_deck(header, netlist, root)),
-             (os.path.join(folder, "probe"), probe_deck(header, netlist, root, *probe_point[:2]))]
+    chunks = [points[k::JOBS] for k in range(JOBS)]
+    tasks = [(os.path.join(folder, "probe"), probe_deck(header, netlist, root, *probe_point[:2])),
+             (os.path.join(folder, "transformer"), transformer_deck(header, netlist, root))]
     tasks += [(os.path.join(folder, f"worker{k}"), oscillation_deck(chunk, header, netlist, root))
               for k, chunk in enumerate(chunks)]
-    run_all(tasks)
+    spice_run.run_all(tasks, JOBS)
 
     results = {}
     for k, chunk in enumerate(chunks):
@@ -379,12 +436,13 @@ def bench(folder, header, netlist, root, vdd, vbuf):
             f_ghz, amplitude_v, _ = measure.oscillation(table, name)
             results[point] = (f_ghz * 1e9, amplitude_v)
     write_csv(os.path.join(folder, "transistor.csv"), ("use", "code", "vtune", "vdd", "freq_hz", "amp_v"),
-              [("fit" if point in fitting else "compare", *point, *results[point]) for point in points])
+              [("fit" if point in fitting else "compare", *point, *results[point])
+               for point in points])
 
     transformer = measure.bench_xfmr(os.path.join(folder, "transformer"))
-    gain, q, t90, _ = probe_figures(os.path.join(folder, "probe"))
-    parameters = fit({point: results[point] for point in fitting}, vdd,
-                     transformer["l_primary_nh"] * 1e-9, q, gain, t90, probe_point)
+    gain, q, t90 = probe_figures(os.path.join(folder, "probe"))
+    parameters = fit({point: results[point] for point in fitting}, vdd, transformer["l_primary_nh"] * 1e-9,
+                     q, gain, t90, probe_point)
     write_csv(os.path.join(folder, "parameters.csv"), ("name", "value"), sorted(parameters.items()))
 
     # the model at the compared points and at the start-up bench's point, in both simulators
@@ -403,6 +461,7 @@ def bench(folder, header, netlist, root, vdd, vbuf):
         models[name] = {point: row["freq_hz"] for point, row in zip(compared, rows)}
         figures[f"clock_edges_{name}_pct"] = max(abs(row["freq_clk_hz"] / row["freq_hz"] - 1) * 100 for row in rows)
 
+    # frequency
     transistor = {point: results[point][0] for point in compared}
     errors = {name: worst_error(transistor, model) for name, model in models.items()}
     name = max(sorted(errors), key=lambda key: abs(errors[key][0]))
@@ -416,6 +475,20 @@ def bench(folder, header, netlist, root, vdd, vbuf):
         abs(models["icarus"][point] / models["verilator"][point] - 1) * 100 for point in compared)
     fitted = {point: frequency(parameters, *point) for point in fitting}
     figures["fit_err_pct"] = abs(worst_error({point: results[point][0] for point in fitting}, fitted)[0])
+
+    # supply pushing, (f(0.6 V) - f(0.5 V)) / 0.1 V
+    span = SUPPLY_ENDS[1] - SUPPLY_ENDS[0]
+    transistor_steps = supply_steps(transistor)
+    model_steps = {name: supply_steps(model) for name, model in models.items()}
+    for code, vtune in sorted(transistor_steps):
+        figures[pushing_name(code, vtune, "transistor")] = transistor_steps[(code, vtune)] / span * 1e-6
+        figures[pushing_name(code, vtune, "model")] = model_steps["icarus"][(code, vtune)] / span * 1e-6
+    ratios = {name: pushing_error(transistor_steps, steps) for name, steps in model_steps.items()}
+    ratio, (code, vtune) = ratios[max(sorted(ratios), key=lambda key: ratios[key][0])]
+    figures["pushing_error_ratio"] = ratio
+    figures["pushing_worst_code"] = code
+    figures["pushing_worst_vtune_v"] = vtune
+
     figures.update({
         "l_diff_nh": parameters["L_diff"] * 1e9,
         "q_tank": parameters["Q_tank"],
@@ -424,13 +497,14 @@ def bench(folder, header, netlist, root, vdd, vbuf):
         "c_var_half_ff": parameters["C_var_half"] * 1e15,
         "v_var_mid_v": parameters["V_var_mid"],
         "v_var_width_v": parameters["V_var_width"],
-        "k_push_low_pct_v": parameters["K_push_low"] * 100,
-        "k_push_high_pct_v": parameters["K_push_high"] * 100,
+        "c_push_ff_v": parameters["C_push"] * 1e15,
+        "v_push_swing_v": parameters["V_push_swing"],
         "amp_fit_v": parameters["Amp_fit"],
         "g_loop": parameters["G_loop"],
         "t_enable_ns": parameters["T_enable"] * 1e9,
         "t_start_probe_ns": t90 * 1e9,
         "t_start_code7_ns": outputs["icarus"][-1]["t_start_s"] * 1e9,
+        "transistor_runs": len(points) + 1,
     })
     return figures
 
@@ -449,7 +523,10 @@ def main():
     except Exception as error:
         print(f"model: {type(error).__name__}: {error}", file=sys.stderr)
         print(f"freq_err_pct = {measure.FAIL_HIGH:g}")
+        print(f"pushing_error_ratio = {measure.FAIL_HIGH:g}")
         return 1
+    used = resource.getrusage(resource.RUSAGE_CHILDREN)
+    figures["cpu_s"] = used.ru_utime + used.ru_stime
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")
     return 0

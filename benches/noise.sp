@@ -2,8 +2,8 @@ alcora phase noise estimate, band code 3, vtune 0.6 V
 .include $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 .include $ROOT/spice/alcora_vco.spice
 
-* kick near full amplitude, about 1 V differential
-.param code=3 vt=0.6 enabled=0 seed_ua=36000 cold=0
+* kicked from the operating point with en held high, about 1 V differential
+.param code=3 vt=0.6 enabled=1 seed_ua=36000 cold=0
 .include $ROOT/benches/fixture.inc
 
 .control
@@ -32,9 +32,8 @@ wrdata noise.dat in
 destroy all
 
 * amplitude in steady oscillation
-alterparam enabled = 0
 reset
-tran 4p 40n 0 4p
+tran 4p 58n 0 4p
 let tank_p = v(xvco.tank_p)
 let tank_n = v(xvco.tank_n)
 wrdata amplitude.dat tank_p tank_n

@@ -2,8 +2,8 @@ alcora tuning plane, band codes 0 to 7 at vtune 0.1, 0.6 and 1.1 V
 .include $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 .include $ROOT/spice/alcora_vco.spice
 
-* kick near full amplitude, about 1 V differential
-.param code=0 vt=0.6 enabled=0 seed_ua=36000 cold=0
+* kicked from the operating point with en held high, about 1 V differential
+.param code=0 vt=0.6 enabled=1 seed_ua=36000 cold=0
 .include $ROOT/benches/fixture.inc
 
 .control
@@ -37,9 +37,8 @@ foreach code 0 1 2 3 4 5 6 7
     destroy all
 
     * kicked run
-    alterparam enabled = 0
     reset
-    tran 4p 50n 0 4p
+    tran 4p 58n 0 4p
     let tank_p = v(xvco.tank_p)
     let tank_n = v(xvco.tank_n)
     let src_p = v(xvco.src_p)

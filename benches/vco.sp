@@ -1,9 +1,9 @@
-alcora whole circuit, band code 3, vtune 0.6 V, en at 2 ns
+alcora whole circuit, band code 3, vtune 0.6 V, kicked with en held high
 .include $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 .include $ROOT/spice/alcora_vco.spice
 
-* 1 mV seed: 36 uA for 20 ps on about 1.4 pF a side
-.param code=3 vt=0.6 enabled=0 seed_ua=36 cold=0
+* kicked from the operating point with en held high, about 1 V differential
+.param code=3 vt=0.6 enabled=1 seed_ua=36000 cold=0
 .include $ROOT/benches/fixture.inc
 
 .control
@@ -12,7 +12,7 @@ set wr_singlescale
 set wr_vecnames
 option numdgt=9
 save en vdd vbuf clk_p clk_n xvco.tank_p xvco.tank_n xvco.src_p xvco.src_n xvco.tune vvdd#branch vvbuf#branch vvref#branch
-tran 4p 70n 0 4p
+tran 4p 58n 0 4p
 let tank_p = v(xvco.tank_p)
 let tank_n = v(xvco.tank_n)
 let src_p = v(xvco.src_p)

@@ -7,8 +7,10 @@ netlist of the plan (not a project netlist) at tt. A second reading of the plan 
 Each finding below was fixed in the plan, and the table names the bench, row or run that now
 covers it. A second review, held on the first whole circuit, added findings 15 to 19, and
 findings 20 and 21 are the checks that came with the drawn core, and 22 to 24 those that came
-with the real-number model. Figures quoted here come from
-the runs named in the results table of the README, on the extracted core unless stated.
+with the real-number model. A review of the signed-off design, run as a synthesizer would use
+the VCO, added findings 25 to 33, and a review of the next work orders findings 34 to 38, of
+which 34 bears on the design as it stands. Figures quoted here come from the runs named in the
+results table of the README, on the extracted core unless stated.
 
 .. list-table::
    :header-rows: 1
@@ -134,7 +136,9 @@ the runs named in the results table of the README, on the extracted core unless 
      - Fit the pushing term at each corner from whole-circuit runs of code 3 at 0.5 and
        0.6 V, and include transistor runs of codes 0 and 7 at both supplies in the agreement
        figure.
-     - Not built yet, with the model. It stands in ``signoff/pending`` as ``model_pushing``.
+     - The model's pushing follows the transistors per code and Vtune (finding 28). Row
+       ``model_pushing`` holds its frequency change between vdd 0.5 and 0.6 V at codes 0, 3 and
+       7 and Vtune 0.1, 0.6 and 1.1 V, at every corner.
    * - 15
      - At ff, 0 C, 0.6 V and vbuf 1.98 V a varactor's oxide saw 1.87 V and an off bank switch
        1.81 V (schematic). The off nodes sat at half of vbuf and the varactor gates on a diode
@@ -234,3 +238,81 @@ the runs named in the results table of the README, on the extracted core unless 
      - The bias precharge removes the need for a lead time, which the datasheet states as a
        condition of the model's delay.
      - Row ``startup_cold_reference`` (15.1 ns at slow with iref rising with en).
+   * - 25
+     - The frequency was still moving when the benches measured it. At tt, code 3 and Vtune
+       0.6 V, the clock fell by 2.7 MHz from 20 ns to 400 ns after en, and by 26 MHz with the
+       reference rising with en. At slow with the cold reference it fell by 18 MHz, more than
+       the least band overlap there. The varactor gates sat behind 100 kohm on a 4 uA diode, and
+       clk_ghz was averaged from the first full-swing cycle while the buffers still settled.
+     - high
+     - Varactor gate resistors of 5 kohm on a diode 32 times as strong, a smaller tuning decap,
+       off-node lines passed by an nfet, and the kicked benches measured 30 ns after a kick from
+       the operating point with en high.
+     - Rows ``settled_after_enable`` and ``settled_after_enable_cold`` (clock 230 to 250 ns
+       after en within 0.05% of 500 to 520 ns after en), ``kicked_clock`` and ``kicked_tank``
+       (a kicked run within 0.02% of the settled clock), at every corner. The ``band_step``
+       bench and row ``band_change_settling`` give the wait after a band change.
+   * - 26
+     - With en low the IP drew 13.7 to 16.6 uA from vbuf, three copies of the replica current.
+     - medium
+     - The copies are switched off with en, and their nodes start from 0 V at every enable.
+     - Rows ``disabled_current_core`` and ``disabled_current_buffer`` (at most 1 uA from each
+       rail with en low) at every corner, with the start-up and settling rows.
+   * - 27
+     - Supply pushing is as large as Kvco over much of the plane, and the datasheet gave it from
+       the model at two Vtune values, with no requirement on the core rail.
+     - medium
+     - Pushing measured on transistors at codes 0, 3 and 7 and Vtune 0.1, 0.6 and 1.1 V at
+       every corner, set beside Kvco in the datasheet with the core rail's ripple and noise
+       requirement. Pushing at half the Kvco is a goal that one attempt did not reach
+       (``doc/failures.rst``).
+     - The ``model`` bench prints the transistors' pushing at the nine points at every corner.
+   * - 28
+     - The model's pushing was one straight line in Vtune shared by every code, and the
+       agreement row could not see it (within 0.3% with its sign flipped).
+     - medium
+     - Pushing fitted per code and Vtune from runs that the comparison never uses.
+     - Row ``model_pushing``: the model's change between vdd 0.5 and 0.6 V within 20% of the
+       transistors', or 0.5 MHz, at the nine points, at every corner.
+   * - 29
+     - The drawn core was not mirrored where the README said it was: the straps over the pair
+       ran src_p, src_n, tank_p, tank_n, the bank switches had three strips on one side and two
+       on the other, and the guard rings reached vss only through the substrate.
+     - medium
+     - Straps and risers mirrored, symmetric bank switches, guard rings tied to vss in metal.
+     - ``layout/balance.py`` reports the extracted capacitance of each mirrored pair of nets in
+       ``doc/core_balance.rst``. Rows ``duty_cycle_n`` and ``duty_cycle_n_mismatch`` hold clk_n
+       as the duty rows hold clk_p.
+   * - 30
+     - ``make test`` stopped where python3 is the distribution's own, because pip refuses to
+       install into it.
+     - low
+     - ``make test`` and ``make plots`` install what they import into a virtual environment
+       under ``build/``.
+     - ``make test`` run with the distribution's python3 (``make test PYTHON3=/usr/bin/python3``).
+   * - 31
+     - Nothing held the bank's direction, and only clk_p's duty cycle was held.
+     - low
+     - Rows on both.
+     - Row ``bank_direction`` (the frequency at Vtune 0.6 V falls at each of the seven steps of
+       the code, ``tune`` bench) and the clk_n duty rows of finding 29.
+   * - 32
+     - A clean-clone CI took 2263 s on 8 cores and about 165 CPU minutes, while a later machine
+       may have 2 cores.
+     - medium
+     - Kicked runs start settled, the start-up samples end at 150 ns, the tuning plane runs as
+       three parallel runs, and the model is fitted from fewer runs.
+     - ``.ci/run`` prints its wall and CPU time.
+   * - 33
+     - An hd flip-flop cannot be the synthesizer's first divider at slow.
+     - medium
+     - A transistor-level prescaler, with the band-select work.
+     - Not built yet; the band-select rows stand in ``signoff/pending``.
+   * - 34
+     - Measuring every figure 250 ns after en would make each kicked run about 270 ns, and a
+       kicked run from the en-low operating point starts with every bias node at 0 V once the
+       copies are off while disabled.
+     - medium
+     - Kicked benches start from the operating point with en high and measure 30 ns after the
+       kick. Only the start-up and settling benches start at en.
+     - Rows ``kicked_clock`` and ``kicked_tank`` at every corner.

@@ -136,3 +136,51 @@ before comparing anything, because the fitted parameter set lacked the model's t
 minimums (VDD_min and VBUF_min) and ``model/simulate.py`` refuses an incomplete set. The fit
 now adds both as fixed values (0.45 V and 1.5 V), and the same run then gave a frequency
 error of 0.062% at tt with the fit of that time.
+
+Frequency still moving when measured
+------------------------------------
+
+On the extracted core at tt, with the reference flowing before en, the clock at code 3 and
+Vtune 0.6 V fell from 2.4498 GHz at 20 to 40 ns after en to 2.4471 GHz at 380 to 400 ns and
+was still falling, and the kicked benches measured it from the first full-swing cycles. When
+the swing starts, the varactors' nonlinear capacitance pulls charge from their gates and from
+the tuning node. The gates sat behind 100 kohm on a diode fed with 4 uA, whose own impedance is
+tens of kohm, so the charge came back over hundreds of nanoseconds. The gate resistors are now
+5 kohm, the varactor gate diode is 32 unit diodes fed with 32 times the copied current (about
+1/32 of the impedance at the same voltage), and the tuning node's decap is 0.6 pF behind 1 kohm
+instead of 1.9 pF behind 3 kohm. A run kicked from the operating point then reads the settled
+frequency within 0.015% from 30 ns after the kick (schematic at tt), where it read 0.12% high
+with the earlier values.
+
+Off nodes charged by a pfet that was barely on
+----------------------------------------------
+
+Once the bias copies were turned off while disabled, voff and the bank's off nodes started from
+0 V at en, and at code 3 the off nodes of bit 2 were still rising at 0.1 V per 100 ns 500 ns
+after en, which moved the clock by 0.1%. Each bit's off-node line was fed from voff through a
+minimum pfet whose gate sat at ground, so its gate drive was only voff, about 0.76 V, near its
+threshold. An nfet driven by the bit's inverse now passes voff with about 1 V of gate drive, and
+the off nodes follow voff within about 100 ns.
+
+Duty cycle read before the buffers settled
+------------------------------------------
+
+The vco bench once measured the duty cycle from the first full-swing cycle after en, while the
+buffers' self-bias was still settling, and read 50.0% at tt. Read from a run kicked with en held
+high, or 200 ns after en, the settled duty cycle was 47.1% at tt and 46.5% at slow
+(schematic), because the output inverter's pfet was a third of its nfet and its footer while the
+first stage's is 3.5 times, so the second stage tripped below the first stage's bias. The output
+pfet is now 8.5 um, 3.4 times the nfet, which gave 49.8%, 50.2% and 50.1% at tt, slow and fast
+(schematic, kicked).
+
+Pushing as large as Kvco
+------------------------
+
+Pushing at or under half the Kvco everywhere in the tuning plane is a goal. Pushing is largest
+against Kvco at the bottom of the varactor curve, where the schematic at tt gave 121 MHz/V of
+pushing (vdd 0.5 to 0.6 V) against a Kvco of 77 MHz/V (Vtune 0.1 to 0.2 V) at code 3. The
+amplitude follows vdd, so a smaller varactor swing was tried first: varactor coupling
+capacitors of 12 um instead of 16.5 um. Pushing fell only to 111 MHz/V while the Kvco fell to
+52 MHz/V, a ratio of 2.1 against 1.6, and the band would have narrowed with it, so the change
+was not kept. Most of the pushing at that point therefore comes from capacitance that the
+amplitude moves outside the varactors (the pair and the bank switches). The goal is not met.

@@ -14,6 +14,10 @@ import matplotlib
 matplotlib.use("Agg")
 import matplotlib.pyplot as plt  # noqa: E402
 
+sys.path.insert(0, os.path.join(os.path.dirname(os.path.abspath(__file__)), "..", "benches"))
+import measure  # noqa: E402
+import model  # noqa: E402
+
 CORNERS = ("tt", "slow", "fast")
 
 
@@ -57,23 +61,28 @@ def tuning(runs, sweeps, out):
 
 
 def pushing(runs, sweeps, out):
-    figure, axis = plt.subplots(figsize=(5, 3.6))
-    for corner, style in zip(CORNERS, ("-", "--", ":")):
-        lines = table(os.path.join(sweeps, corner, "pushing.csv"))
-        points = [row for row in table(os.path.join(runs, corner, "transistor.csv"))
-                  if row["use"] == "compare" and abs(row["vtune"] - 0.6) < 1e-6]
-        for band, colour in ((0, "tab:blue"), (3, "tab:green"), (7, "tab:red")):
-            curve = sorted((row["vdd"], row["freq_hz"] * 1e-9) for row in lines if row["band"] == band)
-            axis.plot(*zip(*curve), style, color=colour, linewidth=1,
-                      label=f"code {band}" if corner == "tt" else None)
-            chosen = [(row["vdd"], row["freq_hz"] * 1e-9) for row in points if row["code"] == band]
-            if chosen:
-                axis.plot(*zip(*chosen), "o", color=colour, markersize=4, fillstyle="none")
-    axis.set_xlabel("vdd (V)")
-    axis.set_ylabel("frequency (GHz)")
-    axis.set_title("Vtune 0.6 V, model: tt solid, slow dashed, fast dotted; o transistors", fontsize=8)
-    axis.grid(alpha=0.3)
-    axis.legend(fontsize=7)
+    figure, axes = plt.subplots(1, 3, figsize=(10, 3.6), sharey=True)
+    for axis, vtune in zip(axes, (0.1, 0.6, 1.1)):
+        for corner, style in zip(CORNERS, ("-", "--", ":")):
+            lines = [row for row in table(os.path.join(sweeps, corner, "pushing.csv"))
+                     if abs(row["vtune"] - vtune) < 1e-6]
+            points = [row for row in table(os.path.join(runs, corner, "transistor.csv"))
+                      if row["use"] == "compare" and abs(row["vtune"] - vtune) < 1e-6]
+            for band, colour in ((0, "tab:blue"), (3, "tab:green"), (7, "tab:red")):
+                curve = sorted((row["vdd"], row["freq_hz"] * 1e-9) for row in lines if row["band"] == band)
+                if not curve:
+                    raise SystemExit(f"plots: no {corner} pushing sweep of code {band} at Vtune {vtune} V")
+                axis.plot(*zip(*curve), style, color=colour, linewidth=1,
+                          label=f"code {band}" if corner == "tt" else None)
+                chosen = [(row["vdd"], row["freq_hz"] * 1e-9) for row in points if row["code"] == band]
+                if chosen:
+                    axis.plot(*zip(*chosen), "o", color=colour, markersize=4, fillstyle="none")
+        axis.set_title(f"Vtune {vtune:.1f} V", fontsize=9)
+        axis.set_xlabel("vdd (V)")
+        axis.grid(alpha=0.3)
+    axes[0].set_ylabel("frequency (GHz)")
+    axes[0].legend(fontsize=7)
+    figure.suptitle("model: tt solid, slow dashed, fast dotted; o transistor runs on the extracted core", fontsize=9)
     figure.tight_layout()
     figure.savefig(os.path.join(out, "pushing.png"), dpi=90)
 
@@ -85,23 +94,20 @@ def startup(runs, out):
         names = handle.readline().split()
         for line in handle:
             rows.append(dict(zip(names, map(float, line.split()))))
-    fitted = parameters(os.path.join(folder, "parameters.csv"))
     time = [row["time"] * 1e9 for row in rows]
     differential = [row["tank_p"] - row["tank_n"] for row in rows]
     enable = next(t for t, row in zip(time, rows) if row["en"] > row["vbuf"] / 2)
     figure, axis = plt.subplots(figsize=(5, 3.2))
     axis.plot(time, differential, linewidth=0.4, color="tab:blue")
-    probe = [row for row in table(os.path.join(folder, "transistor.csv"))
-             if row["code"] == 3 and abs(row["vtune"] - 0.35) < 1e-6 and abs(row["vdd"] - fitted["VDD_fit"]) < 1e-6]
-    if probe:
-        level = 0.9 * probe[0]["amp_v"]
-        axis.axhline(level, color="grey", linewidth=0.6, linestyle=":")
-        axis.axhline(-level, color="grey", linewidth=0.6, linestyle=":")
+    level = 0.9 * measure.bench_startup(os.path.join(folder, "probe"))["amp_final_v"]
+    axis.axhline(level, color="grey", linewidth=0.6, linestyle=":")
+    axis.axhline(-level, color="grey", linewidth=0.6, linestyle=":")
     axis.axvline(enable, color="black", linewidth=0.6)
     axis.set_xlim(0, 40)
     axis.set_xlabel("time (ns), en at the black line")
     axis.set_ylabel("tank_p - tank_n (V)")
-    axis.set_title("start-up from 1 mV at tt, code 3, Vtune 0.35 V, extracted core", fontsize=8)
+    code, vtune = model.PROBE_POINT
+    axis.set_title(f"start-up from 1 mV at tt, code {code}, Vtune {vtune:.1f} V, extracted core", fontsize=8)
     axis.grid(alpha=0.3)
     figure.tight_layout()
     figure.savefig(os.path.join(out, "startup.png"), dpi=90)

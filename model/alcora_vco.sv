@@ -9,10 +9,8 @@ module alcora_vco #(
     parameter real V_var_mid    = 0.65,     // V, vtune at the middle of the C-V curve, same runs
     parameter real V_var_width  = 0.35,     // V, width of the C-V curve, same runs
     parameter real VDD_fit      = 0.55,     // V, core supply of those runs, the corner's own
-    parameter real K_push_low   = 0.02,     // 1/V, df/f per volt of vdd at code 3, runs at vdd 0.5 and 0.6 V, vtune V_push_low
-    parameter real K_push_high  = 0.02,     // 1/V, same runs at vtune V_push_high
-    parameter real V_push_low   = 0.35,     // V, vtune of the first pushing runs
-    parameter real V_push_high  = 0.85,     // V, vtune of the second pushing runs
+    parameter real C_push       = -40e-15,  // F/V, tank capacitance change per volt of vdd in every state, runs at vdd 0.5 and 0.6 V
+    parameter real V_push_swing = 0.2,      // V, varactor capacitance change per volt of vdd over the curvature of the C-V curve, same runs
     parameter real Amp_fit      = 1.5,      // V, differential peak tank amplitude, code 3, VDD_fit
     parameter real Amp_per_code = -0.02,    // V, amplitude change per band code
     parameter real Amp_per_volt = 2.0,      // V/V, amplitude change per volt of vdd
@@ -37,21 +35,24 @@ module alcora_vco #(
   localparam real PI = 3.14159265358979323846;
 
   real code;
+  real shape;
   real c_var;
+  real c_curvature;
+  real c_supply;
   real c_tank;
-  real f_tank;
-  real k_push;
   real amplitude;
   real sigma;
 
-  // tank and pushing
-  assign code      = real'(band);
-  assign c_var     = C_var_half * $tanh((V_var_mid - vtune) / V_var_width);
-  assign c_tank    = C_fixed + code * C_unit + c_var;
-  assign f_tank    = 1.0 / (2.0 * PI * $sqrt(L_diff * c_tank));
-  assign k_push    = K_push_low
-                   + (K_push_high - K_push_low) * (vtune - V_push_low) / (V_push_high - V_push_low);
-  assign freq_hz   = f_tank * (1.0 + k_push * (vdd - VDD_fit));
+  // tank
+  assign code        = real'(band);
+  assign shape       = $tanh((V_var_mid - vtune) / V_var_width);
+  assign c_var       = C_var_half * shape;
+  assign c_curvature = -2.0 * C_var_half * shape * (1.0 - shape * shape) / (V_var_width * V_var_width);
+
+  // the swing grows with vdd, and the varactor curve's curvature turns that into capacitance
+  assign c_supply    = C_push + V_push_swing * c_curvature;
+  assign c_tank      = C_fixed + code * C_unit + c_var + c_supply * (vdd - VDD_fit);
+  assign freq_hz     = 1.0 / (2.0 * PI * $sqrt(L_diff * c_tank));
 
   // amplitude and start-up
   assign amplitude = Amp_fit + Amp_per_code * (code - 3.0) + Amp_per_volt * (vdd - VDD_fit);

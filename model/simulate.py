@@ -17,10 +17,8 @@ PARAMETERS = (
     "V_var_mid",
     "V_var_width",
     "VDD_fit",
-    "K_push_low",
-    "K_push_high",
-    "V_push_low",
-    "V_push_high",
+    "C_push",
+    "V_push_swing",
     "Amp_fit",
     "Amp_per_code",
     "Amp_per_volt",
@@ -61,7 +59,9 @@ def build(simulator, parameters, folder):
 
     if simulator == "verilator":
         objects = os.path.join(folder, "obj_dir")
+        # unoptimised C++ saves about a third of the build time, and the run takes under a second either way
         command = ["verilator", "--binary", "--timing", "-j", "1", "--top-module", TOP,
+                   "-MAKEFLAGS", "OPT_FAST=-O0 OPT_SLOW=-O0 OPT_GLOBAL=-O0",
                    "-Mdir", objects, "-o", "V" + TOP]
         command += [f"-G{name}={value}" for name, value in values.items()]
         call(command + list(SOURCES), folder, "compile.log")

@@ -13,7 +13,7 @@ import simulate  # noqa: E402
 
 VBUF = 1.8
 TUNING_RANGE = (0.1, 1.1)
-PUSHING_VTUNE = 0.6
+PUSHING_VTUNE = (0.1, 0.6, 1.1)
 
 
 def read_parameters(path):
@@ -35,7 +35,8 @@ def write(path, rows):
 
 
 def summary(tuning, pushing):
-    """Band edges, overlap and Kvco over the specified tuning range, and pushing at Vtune 0.6 V."""
+    """Band edges, overlap and Kvco over the specified tuning range, and pushing between vdd 0.5
+    and 0.6 V at each pushing Vtune."""
     low, high = TUNING_RANGE
     figures = {}
     edges = {}
@@ -53,10 +54,13 @@ def summary(tuning, pushing):
         figures[f"band{band}_kvco_mean_mhz_v"] = (curve[-1][1] - curve[0][1]) / (high - low) * 1e-6
     figures["overlap_min_mhz"] = min(edges[band + 1][1] - edges[band][0] for band in range(7)) * 1e-6
     for band in sorted({row["band"] for row in pushing}):
-        curve = {round(row["vdd"], 3): row["freq_hz"] for row in pushing if row["band"] == band}
-        if 0.5 not in curve or 0.6 not in curve:
-            raise simulate.ModelError(f"band {band} has no pushing point at 0.5 or 0.6 V")
-        figures[f"band{band}_pushing_mhz_v"] = (curve[0.6] - curve[0.5]) / 0.1 * 1e-6
+        for vtune in PUSHING_VTUNE:
+            curve = {round(row["vdd"], 3): row["freq_hz"] for row in pushing
+                     if row["band"] == band and abs(row["vtune"] - vtune) < 1e-9}
+            if 0.5 not in curve or 0.6 not in curve:
+                raise simulate.ModelError(f"band {band} has no pushing point at Vtune {vtune} V, vdd 0.5 or 0.6 V")
+            name = f"band{band}_vtune{round(vtune * 1000)}mv_pushing_mhz_v"
+            figures[name] = (curve[0.6] - curve[0.5]) / 0.1 * 1e-6
     return figures
 
 
@@ -71,7 +75,8 @@ def main(argv):
 
     # eight codes over 0 to 1.2 V in 10 mV steps, and codes 0, 3 and 7 over 0.45 to 0.65 V
     tuning_points = [(band, step / 100, vdd, VBUF) for band in range(8) for step in range(121)]
-    pushing_points = [(band, PUSHING_VTUNE, step / 100, VBUF) for band in (0, 3, 7) for step in range(45, 66)]
+    pushing_points = [(band, vtune, step / 100, VBUF) for band in (0, 3, 7) for vtune in PUSHING_VTUNE
+                      for step in range(45, 66)]
     tuning = simulate.run("icarus", parameters, tuning_points, os.path.join(folder, "tuning"))
     pushing = simulate.run("icarus", parameters, pushing_points, os.path.join(folder, "pushing"))
     write(os.path.join(folder, "tuning.csv"), tuning)

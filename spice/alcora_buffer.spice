@@ -13,8 +13,8 @@ xfoot1 foot1 en vss vss sky130_fd_pr__nfet_01v8 w=6 l=0.15 nf=2 ad=0.87 as=1.74 
 xhold gate1 en vbuf vbuf sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, it only holds a node
 
 * output stage
-xp2 out out1 vbuf vbuf sky130_fd_pr__pfet_01v8 w=3.5 l=0.15 ad=1.015 as=1.015 pd=7.58 ps=7.58 $ a third of xp1, enough for one clock pin
-xn2 out out1 foot2 vss sky130_fd_pr__nfet_01v8 w=2.5 l=0.15 ad=0.725 as=0.725 pd=5.58 ps=5.58 $ sized with its footer so that the clock pin rises and falls at equal rates, about 50% duty in the vco
+xp2 out out1 vbuf vbuf sky130_fd_pr__pfet_01v8 w=8.5 l=0.15 ad=2.465 as=2.465 pd=17.58 ps=17.58 $ 3.4 times xn2, as xp1 to xn1, so both stages trip at one level and the settled duty is 50%
+xn2 out out1 foot2 vss sky130_fd_pr__nfet_01v8 w=2.5 l=0.15 ad=0.725 as=0.725 pd=5.58 ps=5.58 $ with its footer, enough for one clock pin
 xfoot2 foot2 vbuf vss vss sky130_fd_pr__nfet_01v8 w=5 l=0.15 nf=2 ad=0.725 as=1.45 pd=5.58 ps=11.16 $ always on, copies xfoot1 so both trip points track
 
 .ends

@@ -24,50 +24,52 @@ xcouple_p tank_p var_p sky130_fd_pr__cap_mim_m3_1 w=16.5 l=16.5 $ 560 fF, near 3
 xcouple_n tank_n var_n sky130_fd_pr__cap_mim_m3_1 w=16.5 l=16.5
 xvar_p tune var_p tune vss sky130_fd_pr__nfet_01v8 w=48 l=0.5 nf=4 ad=6.96 as=10.44 pd=49.4 ps=74.0 $ 200 fF cmax, 100 fF span through the coupling cap
 xvar_n tune var_n tune vss sky130_fd_pr__nfet_01v8 w=48 l=0.5 nf=4 ad=6.96 as=10.44 pd=49.4 ps=74.0
-xvar_res_p var_p vvar vss sky130_fd_pr__res_high_po w=0.35 l=100 $ about 100 kohm, far above the tank reactance
-xvar_res_n var_n vvar vss sky130_fd_pr__res_high_po w=0.35 l=100
+xvar_res_p var_p vvar vss sky130_fd_pr__res_high_po w=0.35 l=5 $ about 5 kohm, so the gates return the charge that the swing pulls within 30 ns, for about 5% more tank loss
+xvar_res_n var_n vvar vss sky130_fd_pr__res_high_po w=0.35 l=5
 
 * bit 0
+* Switches have three fingers of 8 um, so both sides hold one outer and one inner strip.
+* Five fingers of 4.8 um would fall in a model bin that ngspice rejects (negative pclm).
 xunit0_cp tank_p unit0_a sky130_fd_pr__cap_mim_m3_1 w=5.95 l=5.95 $ 74 fF, a 60 fF step after the off capacitance
-xunit0_sw unit0_a drive0 unit0_b vss sky130_fd_pr__nfet_01v8 w=24 l=0.15 nf=4 ad=3.5 as=5.2 pd=25.2 ps=37.7 $ about 30 ohm on (unit q 66), 13 fF off per side
+xunit0_sw unit0_a drive0 unit0_b vss sky130_fd_pr__nfet_01v8 w=24 l=0.15 nf=3 ad=5.12 as=5.12 pd=33.28 ps=33.28 $ 3 x 8 um, about 30 ohm on (unit q 66), 15 fF off per side
 xunit0_cn tank_n unit0_b sky130_fd_pr__cap_mim_m3_1 w=5.95 l=5.95
 xunit0_ra unit0_a bias0 vss sky130_fd_pr__res_high_po w=0.35 l=200 $ about 200 kohm, light load on the off node
 xunit0_rb unit0_b bias0 vss sky130_fd_pr__res_high_po w=0.35 l=200
 
 * bit 1
 xunit1_cp tank_p unit1_a sky130_fd_pr__cap_mim_m3_1 w=5.95 l=5.95
-xunit1_sw unit1_a drive1 unit1_b vss sky130_fd_pr__nfet_01v8 w=24 l=0.15 nf=4 ad=3.5 as=5.2 pd=25.2 ps=37.7
+xunit1_sw unit1_a drive1 unit1_b vss sky130_fd_pr__nfet_01v8 w=24 l=0.15 nf=3 ad=5.12 as=5.12 pd=33.28 ps=33.28
 xunit1_cn tank_n unit1_b sky130_fd_pr__cap_mim_m3_1 w=5.95 l=5.95
 xunit1_ra unit1_a bias1 vss sky130_fd_pr__res_high_po w=0.35 l=200
 xunit1_rb unit1_b bias1 vss sky130_fd_pr__res_high_po w=0.35 l=200
 
 xunit2_cp tank_p unit2_a sky130_fd_pr__cap_mim_m3_1 w=5.95 l=5.95
-xunit2_sw unit2_a drive1 unit2_b vss sky130_fd_pr__nfet_01v8 w=24 l=0.15 nf=4 ad=3.5 as=5.2 pd=25.2 ps=37.7
+xunit2_sw unit2_a drive1 unit2_b vss sky130_fd_pr__nfet_01v8 w=24 l=0.15 nf=3 ad=5.12 as=5.12 pd=33.28 ps=33.28
 xunit2_cn tank_n unit2_b sky130_fd_pr__cap_mim_m3_1 w=5.95 l=5.95
 xunit2_ra unit2_a bias1 vss sky130_fd_pr__res_high_po w=0.35 l=200
 xunit2_rb unit2_b bias1 vss sky130_fd_pr__res_high_po w=0.35 l=200
 
 * bit 2
 xunit3_cp tank_p unit3_a sky130_fd_pr__cap_mim_m3_1 w=5.95 l=5.95
-xunit3_sw unit3_a drive2 unit3_b vss sky130_fd_pr__nfet_01v8 w=24 l=0.15 nf=4 ad=3.5 as=5.2 pd=25.2 ps=37.7
+xunit3_sw unit3_a drive2 unit3_b vss sky130_fd_pr__nfet_01v8 w=24 l=0.15 nf=3 ad=5.12 as=5.12 pd=33.28 ps=33.28
 xunit3_cn tank_n unit3_b sky130_fd_pr__cap_mim_m3_1 w=5.95 l=5.95
 xunit3_ra unit3_a bias2 vss sky130_fd_pr__res_high_po w=0.35 l=200
 xunit3_rb unit3_b bias2 vss sky130_fd_pr__res_high_po w=0.35 l=200
 
 xunit4_cp tank_p unit4_a sky130_fd_pr__cap_mim_m3_1 w=5.95 l=5.95
-xunit4_sw unit4_a drive2 unit4_b vss sky130_fd_pr__nfet_01v8 w=24 l=0.15 nf=4 ad=3.5 as=5.2 pd=25.2 ps=37.7
+xunit4_sw unit4_a drive2 unit4_b vss sky130_fd_pr__nfet_01v8 w=24 l=0.15 nf=3 ad=5.12 as=5.12 pd=33.28 ps=33.28
 xunit4_cn tank_n unit4_b sky130_fd_pr__cap_mim_m3_1 w=5.95 l=5.95
 xunit4_ra unit4_a bias2 vss sky130_fd_pr__res_high_po w=0.35 l=200
 xunit4_rb unit4_b bias2 vss sky130_fd_pr__res_high_po w=0.35 l=200
 
 xunit5_cp tank_p unit5_a sky130_fd_pr__cap_mim_m3_1 w=5.95 l=5.95
-xunit5_sw unit5_a drive2 unit5_b vss sky130_fd_pr__nfet_01v8 w=24 l=0.15 nf=4 ad=3.5 as=5.2 pd=25.2 ps=37.7
+xunit5_sw unit5_a drive2 unit5_b vss sky130_fd_pr__nfet_01v8 w=24 l=0.15 nf=3 ad=5.12 as=5.12 pd=33.28 ps=33.28
 xunit5_cn tank_n unit5_b sky130_fd_pr__cap_mim_m3_1 w=5.95 l=5.95
 xunit5_ra unit5_a bias2 vss sky130_fd_pr__res_high_po w=0.35 l=200
 xunit5_rb unit5_b bias2 vss sky130_fd_pr__res_high_po w=0.35 l=200
 
 xunit6_cp tank_p unit6_a sky130_fd_pr__cap_mim_m3_1 w=5.95 l=5.95
-xunit6_sw unit6_a drive2 unit6_b vss sky130_fd_pr__nfet_01v8 w=24 l=0.15 nf=4 ad=3.5 as=5.2 pd=25.2 ps=37.7
+xunit6_sw unit6_a drive2 unit6_b vss sky130_fd_pr__nfet_01v8 w=24 l=0.15 nf=3 ad=5.12 as=5.12 pd=33.28 ps=33.28
 xunit6_cn tank_n unit6_b sky130_fd_pr__cap_mim_m3_1 w=5.95 l=5.95
 xunit6_ra unit6_a bias2 vss sky130_fd_pr__res_high_po w=0.35 l=200
 xunit6_rb unit6_b bias2 vss sky130_fd_pr__res_high_po w=0.35 l=200

@@ -315,7 +315,7 @@ def test_tune_needs_all_states(tmp_path, capsys):
 def test_vco_bench_from_a_table(tmp_path):
     clock = square(2.44e9, 0.5)
     other = square(2.44e9, 0.48)
-    time, clk_p = sampled(lambda t: clock(t) if t > 2e-9 else 0.0, 40e-9)
+    time, clk_p = sampled(lambda t: clock(t) if t > 2e-9 else 0.0, 58e-9)
     clk_n = [other(t) if t > 2e-9 else 0.0 for t in time]
     en = [VBUF if t > 2e-9 else 0.0 for t in time]
     tank_p = [0.55 + 0.4 * math.sin(2 * math.pi * 2.44e9 * t) for t in time]
@@ -330,8 +330,6 @@ def test_vco_bench_from_a_table(tmp_path):
                  [2e-3 if t > 2e-9 else 1e-6 for t in time], [4e-4 if t > 2e-9 else 6e-6 for t in time],
                  [1.5e-3] * len(time)])
     figures = measure.bench_vco(str(tmp_path))
-    assert figures["i_vdd_off_ua"] == pytest.approx(1.0, rel=1e-6)
-    assert figures["i_vbuf_off_ua"] == pytest.approx(6.0, rel=1e-6)
     assert figures["clk_ghz"] == pytest.approx(2.44, rel=1e-3)
     assert figures["duty_pct"] == pytest.approx(50.0, abs=0.6)
     assert figures["duty_n_pct"] == pytest.approx(48.0, abs=0.6)
@@ -362,18 +360,12 @@ def test_core_bench_needs_its_table(tmp_path, capsys):
     assert "f_ghz = 0" in capsys.readouterr().out
 
 
-def test_disabled_currents_need_a_record_before_enable(tmp_path):
-    time, en = sampled(lambda t: VBUF if t > 1e-9 else 0.0, 30e-9)
-    names = ["time", "en", "vbuf", "clk_p", "clk_n", "tank_p", "tank_n", "src_p", "src_n",
-             "vtune_int", "i_vdd", "i_vbuf", "power"]
-    clock = square(2.44e9, 0.5)
-    clk = [clock(t) for t in time]
-    tank = [0.4 * math.sin(2 * math.pi * 2.44e9 * t) for t in time]
-    zeros = [0.0] * len(time)
-    write_table(str(tmp_path / "vco.dat"), names,
-                [time, en, [VBUF] * len(time), clk, clk, tank, zeros, zeros, zeros, zeros, zeros, zeros, zeros])
+def test_disabled_currents_need_a_record_before_enable():
+    time = [k * 0.1e-9 for k in range(100)]
+    table = {"time": time, "i_vdd": [1e-7] * 100, "i_vbuf": [2e-7] * 100}
+    assert measure.disabled_currents(time, table, 2e-9)["i_vbuf_off_ua"] == pytest.approx(0.2)
     with pytest.raises(measure.MeasureError, match="too close to enable"):
-        measure.bench_vco(str(tmp_path))
+        measure.disabled_currents(time, table, 1e-9)
 
 
 # phase noise
@@ -413,6 +405,9 @@ def test_noise_bench_needs_its_tables(tmp_path, capsys):
 
 # device stress
 
+STRESS_START = 100 * STEP
+
+
 def stress_table(gate_swing, drain_swing, count=200):
     phases = [2 * math.pi * k / 50 for k in range(count)]
     table = {name: [0.0] * count for names in measure.TERMINALS.values() for device in names for name in device}
@@ -429,7 +424,7 @@ def stress_table(gate_swing, drain_swing, count=200):
 
 
 def test_stress_of_known_swings():
-    figures = measure.stress(stress_table(0.5, 0.75))
+    figures = measure.stress(stress_table(0.5, 0.75), start=STRESS_START)
     assert figures["pair_vgd_max_v"] == pytest.approx(0.05 + 1.25, abs=0.01)
     assert figures["pair_vgs_max_v"] == pytest.approx(0.6 + 0.5 + 0.2, abs=0.01)
     assert figures["switch_off_vgd_max_v"] == pytest.approx(1.6, abs=0.01)
@@ -440,22 +435,22 @@ def test_stress_of_known_swings():
 def test_stress_sign_does_not_hide_a_negative_voltage():
     table = stress_table(0.0, 0.0)
     table["tank_n"] = [2.0] * len(table["tank_n"])
-    assert measure.stress(table)["pair_vgd_max_v"] == pytest.approx(2.0)
+    assert measure.stress(table, start=STRESS_START)["pair_vgd_max_v"] == pytest.approx(2.0)
 
 
 def test_stress_leaves_out_the_kick_but_not_a_late_peak():
     table = stress_table(0.5, 0.75)
     table["varactor_gate_p"][10] = 2.5
-    assert measure.stress(table)["varactor_vgs_max_v"] == pytest.approx(0.0)
+    assert measure.stress(table, start=STRESS_START)["varactor_vgs_max_v"] == pytest.approx(0.0)
     table["varactor_gate_p"][150] = 1.9
-    assert measure.stress(table)["varactor_vgs_max_v"] == pytest.approx(1.9)
+    assert measure.stress(table, start=STRESS_START)["varactor_vgs_max_v"] == pytest.approx(1.9)
 
 
 def test_stress_missing_node_fails():
     table = stress_table(0.5, 0.75)
     del table["varactor_tune"]
     with pytest.raises(measure.MeasureError):
-        measure.stress(table)
+        measure.stress(table, start=STRESS_START)
 
 
 def test_projection_keeps_its_sign():
@@ -604,7 +599,7 @@ def test_xfmr_capacitive_winding_fails(tmp_path):
 
 def write_bank(folder, frequencies):
     for code, frequency in frequencies.items():
-        time, tank_p = sampled(lambda t: 0.55 + 0.5 * math.sin(2 * math.pi * frequency * t), 50e-9)
+        time, tank_p = sampled(lambda t: 0.55 + 0.5 * math.sin(2 * math.pi * frequency * t), 58e-9)
         tank_n = [1.1 - v for v in tank_p]
         src_p = [-0.1 * math.sin(2 * math.pi * frequency * t) for t in time]
         src_n = [-v for v in src_p]
@@ -660,3 +655,182 @@ def test_runs_fail_on_a_table_with_no_run_number(tmp_path):
     (tmp_path / "bank_old.dat").write_text((tmp_path / "bank_2.dat").read_text())
     with pytest.raises(measure.MeasureError):
         measure.bench_bank(str(tmp_path))
+
+
+# frequency windows and settling
+
+def settling_phase(frequency, start, excess, tau):
+    """Phase in cycles of a clock at frequency (1 + excess exp(-(t - start) / tau)) from start."""
+    def phase(t):
+        if t < start:
+            return frequency * (t - start)
+        return frequency * ((t - start) + excess * tau * (1 - math.exp(-(t - start) / tau)))
+    return phase
+
+
+def clock_of(phase):
+    return lambda t: VBUF / 2 * (1 + math.sin(2 * math.pi * phase(t)))
+
+
+def test_frequency_resolution_is_better_than_five_parts_in_a_hundred_thousand():
+    for frequency in (2.11e9, 2.44e9, 2.77e9):
+        time, value = sampled(lambda t: math.sin(2 * math.pi * frequency * t + 0.3), 58e-9)
+        rises = measure.crossings(time, value, 0.0, True)
+        found = measure.frequency_between(rises, 32e-9, 58e-9, measure.MIN_CYCLES)
+        assert abs(found / frequency - 1) < 5e-5 / 10
+        table = {"time": time, "tank_p": [v / 2 for v in value], "tank_n": [-v / 2 for v in value],
+                 "src_p": value, "src_n": value}
+        assert abs(measure.oscillation(table, "known", start=32e-9)[0] * 1e9 / frequency - 1) < 5e-6
+
+
+def test_frequency_between_sees_half_the_frequency():
+    time, value = sampled(lambda t: math.sin(2 * math.pi * 1.22e9 * t), 60e-9)
+    rises = measure.crossings(time, value, 0.0, True)
+    assert measure.frequency_between(rises, 10e-9, 60e-9) == pytest.approx(1.22e9, rel=1e-5)
+
+
+def test_frequency_between_needs_its_cycles():
+    time, value = sampled(lambda t: math.sin(2 * math.pi * 2.44e9 * t), 30e-9)
+    rises = measure.crossings(time, value, 0.0, True)
+    with pytest.raises(measure.MeasureError):
+        measure.frequency_between(rises, 20e-9, 30e-9)
+
+
+def test_settled_after_a_known_exponential():
+    # 1% excess decaying with 40 ns reaches 0.05% after 40 ln 20 = 119.8 ns
+    phase = settling_phase(2.44e9, 2e-9, 0.01, 40e-9)
+    time, value = sampled(lambda t: math.sin(2 * math.pi * phase(t)), 402e-9, 10e-12)
+    rises = measure.crossings(time, value, 0.0, True)
+    found = measure.settled_after(rises, 2.44e9, 2e-9, 402e-9)
+    assert found == pytest.approx(119.8e-9 + 4e-9, abs=5e-9)
+
+
+def test_settled_after_sees_a_deficit_as_well_as_an_excess():
+    phase = settling_phase(2.44e9, 2e-9, -0.01, 20e-9)
+    time, value = sampled(lambda t: math.sin(2 * math.pi * phase(t)), 202e-9, 10e-12)
+    rises = measure.crossings(time, value, 0.0, True)
+    assert measure.settled_after(rises, 2.44e9, 2e-9, 202e-9) == pytest.approx(59.9e-9 + 4e-9, abs=5e-9)
+
+
+def write_settle(folder, excess, tau, leak_vdd=0.4e-6, leak_vbuf=0.7e-6, stop=524e-9, kicked=None):
+    phase = settling_phase(2.44e9, 2e-9, excess, tau)
+    time = [k * 10e-12 for k in range(int(round(stop / 10e-12)) + 1)]
+    en = [VBUF if t > 2e-9 else 0.0 for t in time]
+    clk = [clock_of(phase)(t) for t in time]
+    tank = [math.sin(2 * math.pi * phase(t)) for t in time]
+    i_vdd = [leak_vdd if t < 2e-9 else 3e-3 for t in time]
+    i_vbuf = [leak_vbuf if t < 2e-9 else 1e-3 for t in time]
+    write_table(os.path.join(folder, "settle.dat"), ["time", "en", "vbuf", "clk_p", "tank_d", "i_vdd", "i_vbuf"],
+                [time, en, [VBUF] * len(time), clk, tank, i_vdd, i_vbuf])
+    if kicked is not None:
+        time = [k * 4e-12 for k in range(int(round(58e-9 / 4e-12)) + 1)]
+        clk = [VBUF / 2 * (1 + math.sin(2 * math.pi * kicked * t)) for t in time]
+        tank = [math.sin(2 * math.pi * kicked * t) for t in time]
+        write_table(os.path.join(folder, "kicked.dat"), ["time", "en", "vbuf", "clk_p", "tank_d"],
+                    [time, [VBUF] * len(time), [VBUF] * len(time), clk, tank])
+
+
+def test_settle_of_a_known_tail(tmp_path):
+    # 1% with 60 ns leaves 1e-2 exp(-230 / 60) = 0.0217% at the early window's start
+    write_settle(tmp_path, 0.01, 60e-9, kicked=2.44e9 * 1.0003)
+    figures = measure.bench_settle(tmp_path)
+    assert figures["settle_err_pct"] == pytest.approx(0.0155, abs=0.004)
+    assert figures["settle_ns"] == pytest.approx(60 * math.log(20) + 4, abs=6)
+    assert figures["clk_late_ghz"] == pytest.approx(2.44, rel=1e-5)
+    assert figures["kick_err_pct"] == pytest.approx(0.03, abs=0.001)
+    assert figures["kick_tank_err_pct"] == pytest.approx(0.03, abs=0.001)
+    assert figures["i_vdd_off_ua"] == pytest.approx(0.4, rel=1e-3)
+    assert figures["i_vbuf_off_ua"] == pytest.approx(0.7, rel=1e-3)
+
+
+def test_settle_sees_a_tail_below_as_well_as_above(tmp_path):
+    write_settle(tmp_path, -0.02, 60e-9)
+    figures = measure.bench_settle_cold(tmp_path)
+    assert figures["settle_err_pct"] == pytest.approx(0.031, abs=0.008)
+    assert figures["settle_ns"] == pytest.approx(60 * math.log(40) + 4, abs=6)
+
+
+def test_settle_fails_on_a_short_record(tmp_path):
+    write_settle(tmp_path, 0.01, 60e-9, stop=400e-9)
+    with pytest.raises(measure.MeasureError):
+        measure.bench_settle_cold(tmp_path)
+
+
+def test_settle_fails_without_its_kicked_run(tmp_path):
+    write_settle(tmp_path, 0.01, 60e-9)
+    with pytest.raises(measure.MeasureError):
+        measure.bench_settle(tmp_path)
+
+
+def test_settle_fails_on_a_garbled_table(tmp_path):
+    write_settle(tmp_path, 0.01, 60e-9)
+    path = tmp_path / "settle.dat"
+    lines = path.read_text().splitlines()
+    lines[500] = lines[500].replace("e", "x", 1)
+    path.write_text("\n".join(lines) + "\n")
+    with pytest.raises(measure.MeasureError):
+        measure.bench_settle_cold(tmp_path)
+
+
+def write_band_step(folder, steps):
+    """steps: (time, code, excess, tau) from the start; the frequency is 2.5 GHz less 20 MHz a code."""
+    stop = steps[-1][0] + 200e-9
+    time = [k * 10e-12 for k in range(int(round(stop / 10e-12)) + 1)]
+    phase, total, last = [], 0.0, 0.0
+    for t in time:
+        active = [s for s in steps if s[0] <= t][-1]
+        begin, code, excess, tau = active
+        frequency = (2.5e9 - 20e6 * code) * (1 + excess * math.exp(-(t - begin) / tau))
+        total += frequency * (t - last)
+        last = t
+        phase.append(total)
+    bits = [[VBUF * ((([s for s in steps if s[0] <= t][-1][1]) >> bit) & 1) for t in time] for bit in range(3)]
+    clk = [VBUF / 2 * (1 + math.sin(2 * math.pi * p)) for p in phase]
+    write_table(os.path.join(folder, "band_step.dat"), ["time", "en", "vbuf", "clk_p", "band0", "band1", "band2"],
+                [time, [VBUF] * len(time), [VBUF] * len(time), clk] + bits)
+
+
+def test_band_steps_of_known_settling_in_either_order(tmp_path):
+    # 0.5% with 10 ns reaches 0.05% after 23 ns, and with 30 ns after 69 ns
+    write_band_step(tmp_path, [(0.0, 3, 0.0, 1e-9), (60e-9, 4, 0.005, 10e-9), (260e-9, 0, 0.005, 30e-9)])
+    figures = measure.bench_band_step(tmp_path)
+    assert figures["step_3_4_ns"] == pytest.approx(23 + 8, abs=6)
+    assert figures["step_4_0_ns"] == pytest.approx(69 + 8, abs=6)
+    assert figures["step_max_ns"] == figures["step_4_0_ns"]
+    assert figures["f_code4_ghz"] == pytest.approx(2.42, rel=1e-5)
+    assert figures["f_code0_ghz"] == pytest.approx(2.5, rel=1e-5)
+    write_band_step(tmp_path, [(0.0, 3, 0.0, 1e-9), (60e-9, 4, 0.005, 30e-9), (260e-9, 0, 0.005, 10e-9)])
+    figures = measure.bench_band_step(tmp_path)
+    assert figures["step_max_ns"] == figures["step_3_4_ns"] == pytest.approx(69 + 8, abs=6)
+
+
+def test_band_step_fails_when_the_code_never_changes(tmp_path):
+    write_band_step(tmp_path, [(0.0, 3, 0.0, 1e-9), (10e-9, 3, 0.0, 1e-9)])
+    with pytest.raises(measure.MeasureError):
+        measure.bench_band_step(tmp_path)
+
+
+# bank direction
+
+def bank_plane(frequencies):
+    return {(code, vtune): (f + 0.05 * (vtune - 0.6), 1.0, -0.2)
+            for code, f in enumerate(frequencies) for vtune in (0.1, 0.6, 1.1)}
+
+
+def test_bank_fall_is_the_least_step():
+    frequencies = [2.60, 2.57, 2.55, 2.52, 2.49, 2.46, 2.435, 2.40]
+    assert measure.bank_fall(bank_plane(frequencies)) == pytest.approx(20.0)
+    frequencies[1], frequencies[2] = 2.55, 2.57
+    assert measure.bank_fall(bank_plane(frequencies)) == pytest.approx(-20.0)
+
+
+def test_bank_fall_picks_the_least_in_either_order():
+    assert measure.bank_fall(bank_plane([2.60, 2.59, 2.55, 2.50, 2.45, 2.40, 2.35, 2.30])) == pytest.approx(10.0)
+    assert measure.bank_fall(bank_plane([2.60, 2.55, 2.50, 2.45, 2.40, 2.35, 2.30, 2.29])) == pytest.approx(10.0)
+
+
+def test_bank_fall_needs_every_code():
+    results = bank_plane([2.60, 2.57, 2.55, 2.52, 2.49, 2.46, 2.435, 2.40])
+    del results[(5, 0.6)]
+    with pytest.raises(measure.MeasureError):
+        measure.bank_fall(results)

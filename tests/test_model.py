@@ -12,10 +12,13 @@ from measure import MeasureError  # noqa: E402
 KNOWN = {
     "L_diff": 1.2e-9, "C_fixed": 3.0e-12, "C_unit": 60e-15, "C_var_half": 150e-15,
     "V_var_mid": 0.65, "V_var_width": 0.3, "VDD_fit": 0.55,
-    "K_push_low": 0.03, "K_push_high": -0.01, "V_push_low": 0.35, "V_push_high": 0.85,
+    "C_push": -40e-15, "V_push_swing": 0.2,
     "Amp_fit": 1.5, "Amp_per_code": -0.02, "Amp_per_volt": 2.0,
     "Q_tank": 8.0, "G_loop": 2.8, "V_seed": 1e-3, "T_enable": 10e-9,
 }
+
+
+PROBE = model.PROBE_POINT + (0.55,)
 
 
 def synthetic(parameters, vdd):
@@ -29,7 +32,7 @@ def synthetic(parameters, vdd):
 def test_known_tank():
     # 1.2 nH and 3.42 pF at code 7 with the varactors at the middle of their curve
     parameters = dict(KNOWN, V_var_mid=0.6)
-    assert model.capacitance(parameters, 7, 0.6) == pytest.approx(3.42e-12)
+    assert model.capacitance(parameters, 7, 0.6) == pytest.approx(3.42e-12, rel=1e-12, abs=0)
     assert model.frequency(parameters, 7, 0.6, 0.55) == pytest.approx(2.484371e9, rel=1e-6)
 
 
@@ -38,10 +41,38 @@ def test_frequency_falls_with_code_and_rises_with_vtune():
     assert model.frequency(KNOWN, 3, 1.1, 0.55) > model.frequency(KNOWN, 3, 0.1, 0.55)
 
 
-def test_pushing_follows_its_sign_and_vtune():
-    centre = model.frequency(KNOWN, 3, 0.35, 0.55)
-    assert model.frequency(KNOWN, 3, 0.35, 0.6) / centre - 1 == pytest.approx(0.03 * 0.05, rel=1e-9)
-    assert model.frequency(KNOWN, 3, 0.85, 0.6) < model.frequency(KNOWN, 3, 0.85, 0.55)
+def test_curvature_is_the_second_derivative_of_the_varactor_curve():
+    step = 1e-4
+    for vtune in (0.1, 0.5, 0.65, 0.9):
+        second = (model.capacitance(KNOWN, 0, vtune + step) - 2 * model.capacitance(KNOWN, 0, vtune)
+                  + model.capacitance(KNOWN, 0, vtune - step)) / step ** 2
+        assert model.curvature(KNOWN, vtune) == pytest.approx(second, rel=1e-5, abs=0)
+
+
+def test_pushing_at_the_middle_of_the_curve_is_the_common_part():
+    # no curvature at V_var_mid: the tank loses 40 fF/V x 0.05 V at vdd 0.6 V
+    tank = model.capacitance(KNOWN, 3, 0.65)
+    ratio = model.frequency(KNOWN, 3, 0.65, 0.6) / model.frequency(KNOWN, 3, 0.65, 0.55)
+    assert ratio == pytest.approx(math.sqrt(tank / (tank - 2e-15)), rel=1e-12)
+
+
+def test_pushing_follows_the_curvature_and_its_sign():
+    # 150 fF on a 0.3 V width, one width either side of the middle: -/+1.0662 pF/V^2
+    bend = 2 * 150e-15 * math.tanh(1) * (1 - math.tanh(1) ** 2) / 0.09
+    assert bend == pytest.approx(1.0662e-12, rel=1e-4, abs=0)
+    assert model.curvature(KNOWN, 0.35) == pytest.approx(-bend, rel=1e-12, abs=0)
+    assert model.supply_capacitance(KNOWN, 0.35) == pytest.approx(-40e-15 - 0.2 * bend, rel=1e-12, abs=0)
+    assert model.supply_capacitance(KNOWN, 0.95) == pytest.approx(-40e-15 + 0.2 * bend, rel=1e-12, abs=0)
+    assert model.frequency(KNOWN, 3, 0.35, 0.6) > model.frequency(KNOWN, 3, 0.35, 0.5)
+    assert model.frequency(KNOWN, 3, 0.95, 0.6) < model.frequency(KNOWN, 3, 0.95, 0.5)
+
+
+def test_codes_with_more_bank_capacitance_push_less():
+    def pushing(code):
+        return model.frequency(KNOWN, code, 0.65, 0.6) / model.frequency(KNOWN, code, 0.65, 0.5) - 1
+    assert 0 < pushing(7) < pushing(0)
+    assert pushing(7) / pushing(0) == pytest.approx(model.capacitance(KNOWN, 0, 0.65)
+                                                    / model.capacitance(KNOWN, 7, 0.65), rel=1e-3)
 
 
 # fit
@@ -49,7 +80,7 @@ def test_pushing_follows_its_sign_and_vtune():
 @pytest.mark.parametrize("vdd", [0.5, 0.55, 0.6])
 def test_fit_recovers_known_parameters(vdd):
     parameters = dict(KNOWN, VDD_fit=vdd)
-    probe = (3, 0.35, vdd)
+    probe = model.PROBE_POINT + (vdd,)
     t90 = parameters["T_enable"] + model.growth_time(parameters, *probe)
     found = model.fit(synthetic(parameters, vdd), vdd, parameters["L_diff"], parameters["Q_tank"],
                       parameters["G_loop"], t90, probe)
@@ -61,32 +92,40 @@ def test_fit_does_not_depend_on_the_order_of_runs():
     runs = synthetic(KNOWN, 0.55)
     shuffled = list(runs.items())
     random.Random(7).shuffle(shuffled)
-    forward = model.fit(runs, 0.55, 1.2e-9, 8.0, 2.8, 20e-9, (3, 0.35, 0.55))
-    backward = model.fit(dict(reversed(list(runs.items()))), 0.55, 1.2e-9, 8.0, 2.8, 20e-9, (3, 0.35, 0.55))
-    mixed = model.fit(dict(shuffled), 0.55, 1.2e-9, 8.0, 2.8, 20e-9, (3, 0.35, 0.55))
+    forward = model.fit(runs, 0.55, 1.2e-9, 8.0, 2.8, 20e-9, PROBE)
+    backward = model.fit(dict(reversed(list(runs.items()))), 0.55, 1.2e-9, 8.0, 2.8, 20e-9, PROBE)
+    mixed = model.fit(dict(shuffled), 0.55, 1.2e-9, 8.0, 2.8, 20e-9, PROBE)
     for name in forward:
-        assert backward[name] == pytest.approx(forward[name], rel=1e-9)
-        assert mixed[name] == pytest.approx(forward[name], rel=1e-9)
+        assert backward[name] == pytest.approx(forward[name], rel=1e-9, abs=0)
+        assert mixed[name] == pytest.approx(forward[name], rel=1e-9, abs=0)
 
 
 def test_fit_fails_on_a_missing_run():
     runs = synthetic(KNOWN, 0.55)
-    del runs[(3, 0.85, 0.6)]
+    code, vtune = model.PUSHING_POINTS[-1]
+    del runs[(code, vtune, 0.6)]
     with pytest.raises(MeasureError):
-        model.fit(runs, 0.55, 1.2e-9, 8.0, 2.8, 20e-9, (3, 0.35, 0.55))
+        model.fit(runs, 0.55, 1.2e-9, 8.0, 2.8, 20e-9, PROBE)
 
 
 def test_fit_fails_on_a_garbled_frequency():
     runs = synthetic(KNOWN, 0.55)
-    runs[(7, 0.85, 0.55)] = (float("nan"), 1.5)
+    code, vtune = model.TANK_POINTS[-1]
+    runs[(code, vtune, 0.55)] = (float("nan"), 1.5)
     with pytest.raises(MeasureError):
-        model.fit(runs, 0.55, 1.2e-9, 8.0, 2.8, 20e-9, (3, 0.35, 0.55))
+        model.fit(runs, 0.55, 1.2e-9, 8.0, 2.8, 20e-9, PROBE)
 
 
 def test_capacitance_fit_needs_four_vtune_values():
-    runs = {(code, vtune): model.frequency(KNOWN, code, vtune, 0.55) for code in range(8) for vtune in (0.35, 0.85)}
+    runs = {(code, vtune): model.capacitance(KNOWN, code, vtune) for code in range(8) for vtune in (0.35, 0.85)}
     with pytest.raises(MeasureError):
-        model.fit_capacitance(runs, 1.2e-9)
+        model.fit_capacitance(runs)
+
+
+def test_pushing_fit_needs_two_vtune_values():
+    slopes = {(code, 0.35): model.supply_capacitance(KNOWN, 0.35) for code in (0, 7)}
+    with pytest.raises(MeasureError):
+        model.fit_pushing(slopes, KNOWN)
 
 
 def test_a_loop_gain_under_one_gives_no_start_up():
@@ -97,7 +136,7 @@ def test_a_loop_gain_under_one_gives_no_start_up():
 def test_growth_time():
     # 1 mV to 0.9 x 1.5 V at (G - 1) pi f / Q
     rate = 1.8 * math.pi * model.frequency(KNOWN, 3, 0.35, 0.55) / 8.0
-    assert model.growth_time(KNOWN, 3, 0.35, 0.55) == pytest.approx(math.log(1350) / rate)
+    assert model.growth_time(KNOWN, 3, 0.35, 0.55) == pytest.approx(math.log(1350) / rate, rel=1e-12, abs=0)
 
 
 # points
@@ -108,15 +147,23 @@ def test_fitted_and_compared_points_are_disjoint(vdd):
     assert not fitting & compared
     assert {(code, vtune) for code, vtune, supply in compared if supply == vdd} >= \
         {(code, vtune) for code in range(8) for vtune in (0.1, 0.6, 1.1)}
-    assert {(code, supply) for code, vtune, supply in compared if vtune == 0.6} >= \
-        {(code, supply) for code in (0, 7) for supply in (0.5, 0.6)}
+    assert {(code, vtune, supply) for code, vtune, supply in compared} >= \
+        {(code, vtune, supply) for code in (0, 3, 7) for vtune in (0.1, 0.6, 1.1) for supply in (0.5, 0.6)}
 
 
-def test_pushing_runs_use_only_fitting_vtune():
-    for code, vtune, supply in model.fitted_points(0.55):
-        assert vtune not in (0.1, 0.6, 1.1)
-        if supply != 0.55:
-            assert code == 3
+@pytest.mark.parametrize("vdd", [0.5, 0.55, 0.6])
+def test_no_point_is_listed_twice(vdd):
+    for points in (model.fitted_points(vdd), model.compared_points(vdd)):
+        assert len(points) == len(set(points))
+    assert model.normal(model.PROBE_POINT + (vdd,)) not in model.fitted_points(vdd) + model.compared_points(vdd)
+
+
+def test_fitting_runs_avoid_the_compared_vtune():
+    for vdd in (0.5, 0.55, 0.6):
+        for code, vtune, supply in model.fitted_points(vdd):
+            assert vtune not in (0.1, 0.6, 1.1)
+            if supply != vdd:
+                assert (code, vtune) in model.PUSHING_POINTS
 
 
 # comparison
@@ -140,6 +187,85 @@ def test_worst_error_fails_on_a_missing_point():
         model.worst_error({(0, 0.1, 0.55): 2.5e9, (7, 1.1, 0.55): 2.3e9}, {(0, 0.1, 0.55): 2.5e9})
 
 
+# supply pushing
+
+def steps_of(low, high):
+    return {(code, vtune, 0.5): low for code in (0, 3, 7) for vtune in (0.1, 0.6, 1.1)} | \
+        {(code, vtune, 0.6): high for code in (0, 3, 7) for vtune in (0.1, 0.6, 1.1)}
+
+
+def test_supply_steps_of_known_runs():
+    steps = model.supply_steps(steps_of(2.40e9, 2.41e9))
+    assert set(steps) == {(code, vtune) for code in (0, 3, 7) for vtune in (0.1, 0.6, 1.1)}
+    assert all(step == pytest.approx(10e6) for step in steps.values())
+    assert all(step == pytest.approx(-10e6) for step in model.supply_steps(steps_of(2.41e9, 2.40e9)).values())
+
+
+@pytest.mark.parametrize("end", [(3, 0.6, 0.5), (7, 1.1, 0.6)])
+def test_supply_steps_fail_on_a_missing_end(end):
+    runs = steps_of(2.40e9, 2.41e9)
+    del runs[end]
+    with pytest.raises(MeasureError):
+        model.supply_steps(runs)
+
+
+@pytest.mark.parametrize("value", [float("nan"), float("inf"), 0.0])
+def test_supply_steps_fail_on_a_garbled_frequency(value):
+    runs = steps_of(2.40e9, 2.41e9)
+    runs[(0, 0.1, 0.6)] = value
+    with pytest.raises(MeasureError):
+        model.supply_steps(runs)
+
+
+@pytest.mark.parametrize("model_step, expected", [
+    (11e6, 0.5),     # 1 MHz off a 10 MHz step, 2 MHz allowed
+    (9e6, 0.5),
+    (20e6, 5.0),     # twice the step
+    (5e6, 2.5),      # half the step
+    (-10e6, 10.0),   # sign swapped
+])
+def test_pushing_error_of_known_steps(model_step, expected):
+    ratio, point = model.pushing_error({(3, 0.6): 10e6}, {(3, 0.6): model_step})
+    assert ratio == pytest.approx(expected, rel=1e-12)
+    assert point == (3, 0.6)
+
+
+def test_pushing_error_is_taken_over_the_transistor_step():
+    assert model.pushing_error({(3, 0.6): 10e6}, {(3, 0.6): 12e6})[0] == pytest.approx(1.0)
+    assert model.pushing_error({(3, 0.6): 12e6}, {(3, 0.6): 10e6})[0] == pytest.approx(2 / 2.4)
+
+
+def test_pushing_error_has_a_floor_of_half_a_megahertz():
+    # 20% of 1 MHz is under the floor, so 0.3 MHz counts against 0.5 MHz
+    assert model.pushing_error({(7, 1.1): 1e6}, {(7, 1.1): 1.3e6})[0] == pytest.approx(0.6)
+    assert model.pushing_error({(7, 1.1): -1e6}, {(7, 1.1): -0.7e6})[0] == pytest.approx(0.6)
+
+
+def test_pushing_error_picks_the_worst_point_in_either_order():
+    transistor = {(0, 0.1): 10e6, (7, 1.1): 5e6}
+    ratio, point = model.pushing_error(transistor, {(0, 0.1): 11e6, (7, 1.1): 5.8e6})
+    assert (ratio, point) == (pytest.approx(0.8), (7, 1.1))
+    ratio, point = model.pushing_error(transistor, {(0, 0.1): 11.6e6, (7, 1.1): 5.5e6})
+    assert (ratio, point) == (pytest.approx(0.8), (0, 0.1))
+
+
+def test_pushing_error_fails_on_a_missing_point():
+    with pytest.raises(MeasureError):
+        model.pushing_error({(0, 0.1): 10e6, (7, 1.1): 5e6}, {(0, 0.1): 10e6})
+    with pytest.raises(MeasureError):
+        model.pushing_error({(0, 0.1): 10e6}, {(0, 0.1): 10e6, (7, 1.1): 5e6})
+    with pytest.raises(MeasureError):
+        model.pushing_error({}, {})
+
+
+@pytest.mark.parametrize("value", [float("nan"), float("inf")])
+def test_pushing_error_fails_on_a_garbled_step(value):
+    with pytest.raises(MeasureError):
+        model.pushing_error({(0, 0.1): 10e6, (7, 1.1): 5e6}, {(0, 0.1): 10e6, (7, 1.1): value})
+    with pytest.raises(MeasureError):
+        model.pushing_error({(0, 0.1): value, (7, 1.1): 5e6}, {(0, 0.1): 10e6, (7, 1.1): 5e6})
+
+
 # model sweeps
 
 sys.path.insert(0, os.path.join(os.path.dirname(__file__), "..", "model"))
@@ -154,8 +280,9 @@ def straight_plane(kvco, bands=range(8)):
 
 
 def pushing_line(slope):
-    return [{"band": band, "vtune": 0.6, "vdd": step / 100, "freq_hz": 2.4e9 + slope * (step / 100 - 0.55)}
-            for band in (0, 3, 7) for step in range(45, 66)]
+    return [{"band": band, "vtune": vtune, "vdd": step / 100,
+             "freq_hz": 2.4e9 + slope * (1 + vtune) * (step / 100 - 0.55)}
+            for band in (0, 3, 7) for vtune in (0.1, 0.6, 1.1) for step in range(45, 66)]
 
 
 def test_sweep_summary_of_a_known_plane():
@@ -166,11 +293,14 @@ def test_sweep_summary_of_a_known_plane():
     assert figures["band0_high_ghz"] == pytest.approx(2.688)
     # code n + 1 at 1.1 V over code n at 0.1 V: 80 MHz less 50 MHz
     assert figures["overlap_min_mhz"] == pytest.approx(30)
-    assert figures["band3_pushing_mhz_v"] == pytest.approx(70)
+    assert figures["band3_vtune100mv_pushing_mhz_v"] == pytest.approx(77)
+    assert figures["band3_vtune600mv_pushing_mhz_v"] == pytest.approx(112)
+    assert figures["band7_vtune1100mv_pushing_mhz_v"] == pytest.approx(147)
 
 
 def test_sweep_summary_keeps_the_sign_of_pushing():
-    assert sweep.summary(straight_plane(80e6), pushing_line(-40e6))["band0_pushing_mhz_v"] == pytest.approx(-40)
+    figures = sweep.summary(straight_plane(80e6), pushing_line(-40e6))
+    assert figures["band0_vtune600mv_pushing_mhz_v"] == pytest.approx(-64)
 
 
 def test_sweep_summary_fails_on_a_missing_band():
@@ -181,3 +311,8 @@ def test_sweep_summary_fails_on_a_missing_band():
 def test_sweep_summary_fails_on_a_missing_supply_end():
     with pytest.raises(simulate.ModelError):
         sweep.summary(straight_plane(80e6), [row for row in pushing_line(70e6) if row["vdd"] < 0.595])
+
+
+def test_sweep_summary_fails_on_a_missing_pushing_vtune():
+    with pytest.raises(simulate.ModelError):
+        sweep.summary(straight_plane(80e6), [row for row in pushing_line(70e6) if row["vtune"] != 1.1])

@@ -19,10 +19,8 @@ MODEL = {
     "V_var_mid": 0.65,
     "V_var_width": 0.35,
     "VDD_fit": 0.55,
-    "K_push_low": 0.03,
-    "K_push_high": -0.01,
-    "V_push_low": 0.35,
-    "V_push_high": 0.85,
+    "C_push": -40e-15,
+    "V_push_swing": 0.2,
     "Amp_fit": 1.5,
     "Amp_per_code": -0.02,
     "Amp_per_volt": 2.0,
@@ -95,14 +93,17 @@ def test_frequency_rises_with_vtune(benches, simulator):
 
 
 @pytest.mark.parametrize("simulator", SIMULATORS)
-def test_pushing_follows_k_push(benches, simulator):
+def test_pushing_follows_the_varactor_curvature(benches, simulator):
     results = benches(simulator).results
-    for vtune, k_push in ((0.35, 0.03), (0.85, -0.01)):
+    for vtune in (0.35, 0.85):
+        shape = math.tanh((0.65 - vtune) / 0.35)
+        curvature = -2 * 0.15e-12 * shape * (1 - shape ** 2) / 0.35 ** 2
+        per_volt = -40e-15 + 0.2 * curvature
+        tank = 4e-12 + 3 * 60e-15 + 0.15e-12 * shape
         low = results[(3, vtune, 0.5, 1.8)]["freq_hz"]
         high = results[(3, vtune, 0.6, 1.8)]["freq_hz"]
-        expected = (1 + k_push * 0.05) / (1 - k_push * 0.05)
-        assert (high > low) == (k_push > 0)
-        assert high / low == pytest.approx(expected, rel=1e-6)
+        assert (high > low) == (per_volt < 0)
+        assert high / low == pytest.approx(math.sqrt((tank - 0.05 * per_volt) / (tank + 0.05 * per_volt)), rel=1e-9)
 
 
 # start-up

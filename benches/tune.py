@@ -1,0 +1,51 @@
+#!/usr/bin/env python3
+"""Tuning plane bench: the states of benches/tune.sp split over parallel ngspice runs, so that no
+single run holds the whole plane."""
+
+import os
+import sys
+
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+import measure  # noqa: E402
+import spice_run  # noqa: E402
+
+GROUPS = ((0, 1, 2), (3, 4, 5), (6, 7))
+ALL_CODES = "foreach code 0 1 2 3 4 5 6 7"
+CELLS = "$PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
+
+
+def group_deck(template, header, netlist, root, folder, codes):
+    """The tune deck with the kit's cells replaced by the corner's header and netlist, only the
+    given codes, and its tables written into folder."""
+    if template.count(ALL_CODES) != 1 or template.count(f".include {CELLS}") != 1:
+        raise measure.MeasureError("benches/tune.sp no longer has the lines that the split replaces")
+    deck = template.replace(f".include {CELLS}", f".include {header}\n.include {netlist}")
+    deck = deck.replace(ALL_CODES, "foreach code " + " ".join(str(code) for code in codes))
+    deck = deck.replace("wrdata ", f"wrdata {folder}/")
+    return deck.replace("$ROOT", root)
+
+
+def bench(folder, header, netlist, root):
+    with open(os.path.join(root, "benches", "tune.sp")) as handle:
+        template = handle.read()
+    tasks = [(os.path.join(folder, f"codes{index}"), group_deck(template, header, netlist, root, folder, codes))
+             for index, codes in enumerate(GROUPS)]
+    spice_run.run_all(tasks, len(tasks))
+    return measure.bench_tune(folder)
+
+
+def main():
+    try:
+        folder = os.environ["SIGNOFF_DIR"]
+        header, netlist = os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"]
+        figures, status = bench(folder, header, netlist, os.getcwd()), 0
+    except (KeyError, measure.MeasureError) as error:
+        print(f"tune: {type(error).__name__}: {error}", file=sys.stderr)
+        figures, status = dict(measure.FAILING["tune"]), 1
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
+    return status
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -49,19 +49,64 @@ and the buffers are schematics.
 
 ## Layout of the core
 
-`make layout` runs the script in batch Magic and writes `build/layout/alcora_core.gds`. The pair
-is placed as a common centroid of four 5-finger sections a side with a dummy at each end, and
-the coupling capacitors, fixed capacitance, varactors and bank are mirrored about the pair's
-axis, so that tank_p and tank_n see the same wiring. tank_p, tank_n, src_p and src_n are
-labelled on the edge that faces the transformer. The extraction is capacitance only.
+`make layout` runs the script in batch Magic and writes `build/layout/alcora_core.gds`. The cell
+is mirror symmetric about the pair's axis, with tank_p, src_p and gate_p on the left and their
+n counterparts on the right. The pair is a common centroid of four 5-finger sections a side
+(A B B A, then B A A B) with a dummy at each end and a 1 um gap at the axis. The coupling
+capacitors, fixed capacitance, varactors and bank are mirrored about the same axis. tank_p,
+tank_n, src_p and src_n are labelled on the edge that faces the transformer. The extraction is
+capacitance only.
 
 ![Drawn core](doc/alcora_core_layout.png)
 
-The cell measures 60.4 x 135.6 um, 8184 um2 (`signoff run signoff/alcora_core.toml`), against a
+Four metal2 straps run over each half of the pair. From the top they carry the half's own
+source, the other source, its own drain and the other drain, and below the pair two gate tracks
+carry its own gate above the other. Every line trades places with its partner in the axis gap,
+where the p line steps across on metal2 and the n line bridges over it on metal3. As a result,
+each net has the neighbours of its mirror image. The sources rise on metal3 from the top strap
+to the north edge and cross no strap, and the drains rise through vias to the tank's metal4,
+which is split at the axis.
+
+Each bank switch has three fingers of 8 um (24 um in all, L 0.15 um), so the a and b sides each
+hold one outer and one inner strip, 5.12 um2 of junction a side. Each side's bar rises at its
+own outer strip to a comb, and the gate bars are joined on both sides. The seven switches are
+separate devices.
+
+The guard rings of the pair's sections and of the dummies abut along the row. The axis gap is
+bridged on local interconnect at the bottom of the rings, and a metal4 line down the axis ties
+them to the vss pin, so the rings do not reach vss through the substrate alone.
+
+The cell measures 59.9 x 135.6 um, 8119 um2 (`signoff run signoff/alcora_core.toml`), against a
 budget of 20000 um2 that a goal in that configuration holds. Measured from the generator cells'
-bounding boxes in the GDS, the bank's fourteen 200 um off-node resistors take 35%, the MIM
-capacitors 24%, the pair with its dummies 3%, the switches, varactors and their bias resistors
-7%, and wiring and spacing the remaining 31%.
+bounding boxes in the GDS that `make layout` writes, the area divides as follows.
+
+| Part | Area (um2) | Share (%) |
+|---|---|---|
+| bank off-node resistors, fourteen of 200 um | 2898 | 35.7 |
+| MIM capacitors, twenty | 1923 | 23.7 |
+| pair with its dummies | 275 | 3.4 |
+| switches, varactors, gate and varactor bias resistors | 453 | 5.6 |
+| wiring and spacing | 2570 | 31.7 |
+
+The wiring capacitance of each mirrored pair of nets below comes from the extracted layout.
+`signoff extract signoff/alcora_core.toml alcora_core` wrote the extraction, and
+`python3 layout/balance.py build/extracted/alcora_core.spice doc/core_balance.rst` took the
+figures from it. Device capacitance is not included, the imbalance is the second figure less
+the first over their mean, and `doc/core_balance.rst` lists every coupling between the pairs.
+
+| Nets | Total, p (fF) | Total, n (fF) | Between them (fF) | Imbalance (%) |
+|---|---|---|---|---|
+| tank_p, tank_n | 142.30 | 142.29 | 20.92 | 0.0 |
+| src_p, src_n | 39.52 | 39.62 | 5.30 | +0.2 |
+| gate_p, gate_n | 50.50 | 50.56 | 3.62 | +0.1 |
+| var_p, var_n | 39.70 | 39.85 | 0.00 | +0.4 |
+
+| Coupling | (fF) | Mirror image | (fF) | Imbalance (%) |
+|---|---|---|---|---|
+| tank_p to src_p | 20.03 | tank_n to src_n | 20.06 | +0.2 |
+| tank_p to src_n | 4.03 | tank_n to src_p | 4.00 | -0.7 |
+| tank_p to gate_n | 20.78 | tank_n to gate_p | 20.72 | -0.3 |
+| tank_p to gate_p | 4.80 | tank_n to gate_n | 4.85 | +1.1 |
 
 ## Ports of alcora_vco
 
