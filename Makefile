@@ -3,7 +3,7 @@ PDK_ROOT ?= /opt/pdk
 BENCHES := xfmr buffer bias vco tune startup noise sweep bank settle settle_cold band_step
 COPY = rm -rf $(1) && mkdir -p $(1) && git ls-files | tar -cT - | tar -xC $(1)
 
-.PHONY: test typical signoff sweep startup-step lead-effect crossings layout layout-png model-fit model-sweep plots
+.PHONY: test typical signoff sweep startup-step lead-effect crossings layout layout-png model-fit model-sweep plots settle-long
 
 # what the tests and plots import goes into a virtual environment under build/, because a
 # distribution's own python3 refuses pip installs into it
@@ -49,6 +49,14 @@ lead-effect: layout
 	signoff sim $(CONFIG) vco --corner tt --samples 0 --out build/lead_with
 	$(MAKE) -C build/copy/lead layout
 	cd build/copy/lead && signoff sim $(CONFIG) vco --corner tt --samples 0 --out ../../lead_without
+
+# the settling run at tt carried on to 2 us after en
+settle-long: layout
+	$(call COPY,build/copy/long)
+	sed -i 's/^tran 4p 524n 0 4p/tran 4p 2004n 0 4p/' build/copy/long/benches/settle.sp
+	grep -q '^tran 4p 2004n 0 4p' build/copy/long/benches/settle.sp
+	$(MAKE) -C build/copy/long layout
+	cd build/copy/long && signoff sim $(CONFIG) settle --corner tt --samples 0 --out ../../settle_long
 
 # model parameters at each corner, fitted and compared on the extracted core
 model-fit: layout

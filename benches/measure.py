@@ -648,12 +648,15 @@ def bench_settle_cold(folder):
     early = frequency_between(clock_rises, t_enable + EARLY_WINDOW[0], t_enable + EARLY_WINDOW[1])
     late = frequency_between(clock_rises, t_enable + LATE_WINDOW[0], t_enable + LATE_WINDOW[1])
     tank = frequency_between(tank_rises, t_enable + LATE_WINDOW[0], t_enable + LATE_WINDOW[1])
+    end = frequency_between(clock_rises, time[-1] - (LATE_WINDOW[1] - LATE_WINDOW[0]), time[-1])
     figures = {
         "settle_err_pct": 100 * abs(early / late - 1),
         "settle_ns": settled_after(clock_rises, late, t_enable, time[-1]) * 1e9,
         "clk_early_ghz": early * 1e-9,
         "clk_late_ghz": late * 1e-9,
         "tank_late_ghz": tank * 1e-9,
+        "clk_end_ghz": end * 1e-9,
+        "end_drift_pct": 100 * (end / late - 1),
     }
     figures.update(disabled_currents(time, table, t_enable))
     return figures

@@ -18,9 +18,10 @@ CODES = tuple(range(8))
 COMPARED_VTUNE = (0.1, 0.6, 1.1)
 SUPPLY_ENDS = (0.5, 0.6)
 PUSHING_CODES = (0, 3, 7)
-TANK_POINTS = ((3, 0.0), (0, 0.0), (0, 1.2))
-PUSHING_POINTS = ((3, 0.35), (7, 0.85))
+TANK_POINTS = ((0, 0.0), (0, 1.2))
+PUSHING_POINTS = ((0, 0.05), (3, 0.55), (7, 0.65), (3, 1.15))
 PROBE_POINT = (7, 0.0)
+KNOTS = len(PUSHING_POINTS)
 REFERENCE_CODE = 3
 JOBS = 3
 
@@ -176,15 +177,13 @@ def capacitance(parameters, code, vtune):
     return parameters["C_fixed"] + code * parameters["C_unit"] + varactors
 
 
-def curvature(parameters, vtune):
-    """Second derivative of the varactor curve in vtune."""
-    shape = varactor_shape(parameters, vtune)
-    return -2 * parameters["C_var_half"] * shape * (1 - shape ** 2) / parameters["V_var_width"] ** 2
-
-
 def supply_capacitance(parameters, vtune):
-    """Change of the tank capacitance per volt of vdd."""
-    return parameters["C_push"] + parameters["V_push_swing"] * curvature(parameters, vtune)
+    """Change of the tank capacitance per volt of vdd, straight between the fitted knots in vtune
+    and along the end segments beyond them."""
+    knots = [(parameters[f"V_push_{k}"], parameters[f"C_push_{k}"]) for k in range(KNOTS)]
+    segment = 0 if vtune <= knots[1][0] else 1 if vtune <= knots[2][0] else 2
+    (v0, c0), (v1, c1) = knots[segment], knots[segment + 1]
+    return c0 + (c1 - c0) * (vtune - v0) / (v1 - v0)
 
 
 def frequency(parameters, code, vtune, vdd):
@@ -266,15 +265,16 @@ def fit_capacitance(capacitances):
             "V_var_mid": middle, "V_var_width": width}
 
 
-def fit_pushing(slopes, parameters):
-    """C_push and V_push_swing from {(code, vtune): tank capacitance change per volt of vdd}, with
-    the varactor curve already in parameters."""
-    keys = sorted(slopes)
-    if len({vtune for _, vtune in keys}) < 2:
-        raise MeasureError("pushing runs at fewer than two Vtune values")
-    basis = [(1.0, curvature(parameters, vtune)) for _, vtune in keys]
-    common, swing = least_squares(basis, [slopes[key] for key in keys], [1.0] * len(keys))
-    return {"C_push": common, "V_push_swing": swing}
+def fit_pushing(slopes):
+    """The knots V_push_k, C_push_k from {(code, vtune): tank capacitance change per volt of vdd},
+    one at each fitting Vtune in rising order."""
+    levels = sorted({round(vtune, 6) for _, vtune in slopes})
+    if len(levels) != KNOTS or len(slopes) != KNOTS:
+        raise MeasureError(f"pushing runs at {len(slopes)} points and {len(levels)} Vtune values, need {KNOTS} of each")
+    knots = {}
+    for k, (key, value) in enumerate(sorted(slopes.items(), key=lambda item: item[0][1])):
+        knots[f"V_push_{k}"], knots[f"C_push_{k}"] = key[1], value
+    return knots
 
 
 def supply_line(values, code, vtune, vdd):
@@ -324,7 +324,7 @@ def fit(results, vdd, inductance, q, gain, t90, probe_point):
     parameters = {"L_diff": inductance, "Q_tank": q, "VDD_fit": vdd, "G_loop": gain,
                   "V_seed": V_SEED, "VDD_min": VDD_MIN, "VBUF_min": VBUF_MIN}
     parameters.update(fit_capacitance(tank))
-    parameters.update(fit_pushing(slopes, parameters))
+    parameters.update(fit_pushing(slopes))
     parameters.update(fit_amplitude(amplitude_at, amplitude_slopes))
     code, vtune, supply = probe_point
     parameters["T_enable"] = t90 - growth_time(parameters, code, vtune, supply)
@@ -497,8 +497,7 @@ def bench(folder, header, netlist, root, vdd, vbuf):
         "c_var_half_ff": parameters["C_var_half"] * 1e15,
         "v_var_mid_v": parameters["V_var_mid"],
         "v_var_width_v": parameters["V_var_width"],
-        "c_push_ff_v": parameters["C_push"] * 1e15,
-        "v_push_swing_v": parameters["V_push_swing"],
+        **{f"c_push_{k}_ff_v": parameters[f"C_push_{k}"] * 1e15 for k in range(KNOTS)},
         "amp_fit_v": parameters["Amp_fit"],
         "g_loop": parameters["G_loop"],
         "t_enable_ns": parameters["T_enable"] * 1e9,

@@ -25,7 +25,7 @@ destroy all
 alterparam enabled = 1
 alterparam seed_ua = 36000
 reset
-tran 4p 56n 0 4p
+tran 4p 58n 0 4p
 let tank_d = v(xvco.tank_p)-v(xvco.tank_n)
 wrdata kicked.dat en vbuf clk_p tank_d
 .endc

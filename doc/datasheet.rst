@@ -60,7 +60,8 @@ Pins
    * - en
      - input
      - 1.8 V CMOS
-     - enable, active high. Low grounds the gate resistors and holds clk_p and clk_n low.
+     - enable, active high. Low grounds the gate resistors, switches off the tank bias
+       currents and holds clk_p and clk_n low.
    * - band0, band1, band2
      - input
      - 1.8 V CMOS
@@ -126,7 +127,49 @@ slow (ss, 0.5 V, 1.62 V, 0 C, poly resistance and MIM capacitance high) and fast
 1.98 V, 70 C, both low). The model's start-up delay is counted from en with the reference
 already flowing. No lead time of the reference is needed: with iref rising together with en at
 slow, the core reaches 90% of its amplitude 15.1 ns after en (``startup_cold`` bench,
-extracted), because the bias bypass is precharged from vbuf.
+extracted), because the bias bypass is precharged from vbuf, and the clock settles as fast as
+with the reference flowing (``settle_cold`` bench).
+
+Waits after en and after a band change
+--------------------------------------
+
+The clock must not be counted before the tank's bias points have settled. The bias copies of
+the tank are off while en is low, so the varactor gate bias, the bank's off-node bias and the
+off nodes start from 0 V at every enable.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 46 12 12 12 18
+
+   * - Wait to a clock within 0.05% of its settled value
+     - tt
+     - slow
+     - fast
+     - Bench
+   * - after en, reference flowing before en (ns)
+     - 114
+     - 121
+     - 110
+     - settle
+   * - after en, reference rising with en (ns)
+     - 102
+     - 111
+     - 97
+     - settle_cold
+   * - after a band change with en held, longest of 3 to 4, 4 to 0, 0 to 7 and 7 to 0 (ns)
+     - 107
+     - 124
+     - 82
+     - band_step
+
+A synthesizer should wait 150 ns after en and after each change of the band code before it
+counts the clock. The figures are extracted, at code 3 and Vtune 0.6 V for en, from ``signoff
+run signoff/alcora.toml``. The settled value is the clock 500 to 520 ns after en, and 180 to
+200 ns after a band change. Rows hold the clock 230 to 250 ns after en within 0.05% of its
+settled value (at most 0.011% at slow) and the band-change wait at 250 ns. The slowest band
+change is one that turns bank units off, because their off nodes charge from 0 V to the
+off-node bias through 200 kohm. ``make settle-long`` carries the tt run on to 2 us after en, and there the
+clock stayed at 2.453495 GHz within 0.0001% from 230 ns to 2 us (extracted core).
 
 Electrical characteristics
 --------------------------
@@ -147,40 +190,40 @@ three corners, and typ is tt.
      - Source
      - Bench or run
    * - clock at code 3, Vtune 0.6 V
-     - 2.348
-     - 2.447
-     - 2.550
+     - 2.354
+     - 2.454
+     - 2.558
      - GHz
      - extracted
      - vco
    * - lowest frequency, all codes at Vtune 0.1 to 1.1 V
-     - 2.135
-     - 2.238
-     - 2.346
+     - 2.137
+     - 2.240
+     - 2.349
      - GHz
      - extracted
      - tune
    * - highest frequency, all codes at Vtune 0.1 to 1.1 V
-     - 2.567
-     - 2.664
-     - 2.763
+     - 2.564
+     - 2.661
+     - 2.761
      - GHz
      - extracted
      - tune
    * - least overlap of adjacent bands
-     - 16.6
-     - 21.8
-     - 27.3
+     - 15.4
+     - 20.8
+     - 26.9
      - MHz
      - extracted
      - tune
-   * - Kvco of code 3, Vtune 0.1 to 1.1 V
-     - 36
-     -
-     - 99
-     - MHz/V
+   * - least fall from one code to the next, Vtune 0.6 V
+     - 40.1
+     - 41.1
+     - 41.8
+     - MHz
      - extracted
-     - ``make sweep``
+     - tune
    * - bank carry step, code 3 to 4 over code 2 to 3
      - 0.929
      - 0.932
@@ -188,31 +231,17 @@ three corners, and typ is tt.
      -
      - extracted
      - bank
-   * - supply pushing at code 3, Vtune 0.35 V
-     - 3.71
-     - 4.04
-     - 4.04
-     - %/V
-     - extracted
-     - model (fitting runs)
-   * - supply pushing at code 3, Vtune 0.85 V
-     - 1.22
-     - 1.51
-     - 1.56
-     - %/V
-     - extracted
-     - model (fitting runs)
    * - differential tank amplitude, least of 24 tuning states
-     - 1.31
-     - 1.43
+     - 1.32
+     - 1.44
      - 1.51
      - V peak
      - extracted
      - tune
    * - start-up to 90%, code 7, Vtune 0.1 V, 20 mismatch samples at slow
-     - 13.4
+     - 13.5
      -
-     - 17.1
+     - 16.9
      - ns
      - extracted
      - startup
@@ -223,31 +252,31 @@ three corners, and typ is tt.
      - ns
      - extracted
      - startup_cold
-   * - duty cycle at the clock pin
-     - 48.9
-     - 50.0
-     - 50.7
+   * - duty cycle at clk_p and at clk_n
+     - 50.2
+     - 50.2
+     - 50.4
      - %
      - extracted
      - vco
-   * - duty cycle, 20 mismatch samples at slow
-     - 49.9
+   * - duty cycle at clk_p and at clk_n, 20 mismatch samples at slow
+     - 49.8
      -
-     - 51.3
+     - 50.8
      - %
      - extracted
      - vco
    * - power, core, bias and buffers
-     - 2.19
-     - 2.66
-     - 3.37
+     - 2.57
+     - 3.12
+     - 3.91
      - mW
      - extracted
      - vco
    * - core current in oscillation
-     - 3.51
-     - 3.83
-     - 4.15
+     - 3.71
+     - 4.03
+     - 4.35
      - mA
      - extracted
      - vco
@@ -264,46 +293,46 @@ three corners, and typ is tt.
      - 0.002
      - uA
      - extracted
-     - vco
+     - settle
    * - current from vbuf, en low
-     - 13.7
-     - 14.9
-     - 16.6
+     -
+     - 0.004
+     - 0.70
      - uA
      - extracted
-     - vco
+     - settle
    * - largest oxide voltage of the pair, varactors and off switches
-     - 1.64
-     - 1.65
-     - 1.65
+     - 1.54
+     - 1.56
+     - 1.56
      - V
      - extracted
      - tune
    * - lowest source voltage
-     - -0.250
-     - -0.242
-     - -0.222
+     - -0.246
+     - -0.237
+     - -0.219
      - V
      - extracted
      - tune
    * - least small-signal loop gain of the 24 tuning states
-     - 2.54
-     - 2.88
-     - 3.04
+     - 2.45
+     - 2.77
+     - 2.94
      -
      - extracted
      - tune
    * - phase noise at 1 MHz, Leeson estimate
-     - -121.3
-     - -120.8
-     - -120.0
+     - -121.2
+     - -120.7
+     - -119.8
      - dBc/Hz
      - extracted
      - noise
-   * - model frequency error, 24 points and codes 0 and 7 at both supply ends
-     - 0.049
-     - 0.072
-     - 0.099
+   * - model frequency error, 24 points and codes 0, 3 and 7 at both supply ends
+     - MODEL_ERR_MIN
+     - MODEL_ERR_TT
+     - MODEL_ERR_MAX
      - %
      - model against extracted
      - model
@@ -312,8 +341,9 @@ The phase noise is an estimate, not a simulation of the oscillator's noise. ngsp
 periodic noise analysis, so the noise factor is taken from ``.noise`` at the bias point,
 referred to a current across the tank, and combined with the loaded tank's Q and its power in
 Leeson's formula. The oxide stress was also run at fast and 0 C, where the swing is largest
-(1.69 V, row ``oxide_stress_cold``), and the bands' bottom there is 2.369 GHz (row
-``tuning_low_cold``). ``doc/crossings.rst`` records the other crossings of the ranges.
+(1.60 V, row ``oxide_stress_cold``), and the bands' bottom there is 2.372 GHz (row
+``tuning_low_cold``). The crossings were recorded with the tank bias of an earlier design and
+were not run again. ``doc/crossings.rst`` records the other crossings of the ranges.
 
 Tuning
 ------

@@ -9,8 +9,14 @@ module alcora_vco #(
     parameter real V_var_mid    = 0.65,     // V, vtune at the middle of the C-V curve, same runs
     parameter real V_var_width  = 0.35,     // V, width of the C-V curve, same runs
     parameter real VDD_fit      = 0.55,     // V, core supply of those runs, the corner's own
-    parameter real C_push       = -40e-15,  // F/V, tank capacitance change per volt of vdd in every state, runs at vdd 0.5 and 0.6 V
-    parameter real V_push_swing = 0.2,      // V, varactor capacitance change per volt of vdd over the curvature of the C-V curve, same runs
+    parameter real V_push_0     = 0.05,     // V, vtune of the first pushing knot, runs at vdd 0.5 and 0.6 V
+    parameter real V_push_1     = 0.55,     // V, second knot
+    parameter real V_push_2     = 0.65,     // V, third knot
+    parameter real V_push_3     = 1.15,     // V, fourth knot
+    parameter real C_push_0     = -60e-15,  // F/V, tank capacitance change per volt of vdd at V_push_0, same runs
+    parameter real C_push_1     = -35e-15,  // F/V, the same at V_push_1
+    parameter real C_push_2     = -25e-15,  // F/V, the same at V_push_2
+    parameter real C_push_3     = -35e-15,  // F/V, the same at V_push_3
     parameter real Amp_fit      = 1.5,      // V, differential peak tank amplitude, code 3, VDD_fit
     parameter real Amp_per_code = -0.02,    // V, amplitude change per band code
     parameter real Amp_per_volt = 2.0,      // V/V, amplitude change per volt of vdd
@@ -37,7 +43,6 @@ module alcora_vco #(
   real code;
   real shape;
   real c_var;
-  real c_curvature;
   real c_supply;
   real c_tank;
   real amplitude;
@@ -47,10 +52,14 @@ module alcora_vco #(
   assign code        = real'(band);
   assign shape       = $tanh((V_var_mid - vtune) / V_var_width);
   assign c_var       = C_var_half * shape;
-  assign c_curvature = -2.0 * C_var_half * shape * (1.0 - shape * shape) / (V_var_width * V_var_width);
 
-  // the swing grows with vdd, and the varactor curve's curvature turns that into capacitance
-  assign c_supply    = C_push + V_push_swing * c_curvature;
+  // the swing grows with vdd and moves the varactors' and the junctions' capacitance, by an
+  // amount taken straight between the knots in vtune and along the end segments beyond them
+  assign c_supply    = vtune <= V_push_1
+                     ? C_push_0 + (C_push_1 - C_push_0) * (vtune - V_push_0) / (V_push_1 - V_push_0)
+                     : vtune <= V_push_2
+                     ? C_push_1 + (C_push_2 - C_push_1) * (vtune - V_push_1) / (V_push_2 - V_push_1)
+                     : C_push_2 + (C_push_3 - C_push_2) * (vtune - V_push_2) / (V_push_3 - V_push_2);
   assign c_tank      = C_fixed + code * C_unit + c_var + c_supply * (vdd - VDD_fit);
   assign freq_hz     = 1.0 / (2.0 * PI * $sqrt(L_diff * c_tank));
 

@@ -737,6 +737,7 @@ def test_settle_of_a_known_tail(tmp_path):
     assert figures["settle_err_pct"] == pytest.approx(0.0155, abs=0.004)
     assert figures["settle_ns"] == pytest.approx(60 * math.log(20) + 4, abs=6)
     assert figures["clk_late_ghz"] == pytest.approx(2.44, rel=1e-5)
+    assert figures["clk_end_ghz"] == pytest.approx(2.44, rel=1e-5)
     assert figures["kick_err_pct"] == pytest.approx(0.03, abs=0.001)
     assert figures["kick_tank_err_pct"] == pytest.approx(0.03, abs=0.001)
     assert figures["i_vdd_off_ua"] == pytest.approx(0.4, rel=1e-3)

@@ -12,7 +12,8 @@ from measure import MeasureError  # noqa: E402
 KNOWN = {
     "L_diff": 1.2e-9, "C_fixed": 3.0e-12, "C_unit": 60e-15, "C_var_half": 150e-15,
     "V_var_mid": 0.65, "V_var_width": 0.3, "VDD_fit": 0.55,
-    "C_push": -40e-15, "V_push_swing": 0.2,
+    "V_push_0": 0.05, "V_push_1": 0.55, "V_push_2": 0.65, "V_push_3": 1.15,
+    "C_push_0": -60e-15, "C_push_1": -35e-15, "C_push_2": -25e-15, "C_push_3": -35e-15,
     "Amp_fit": 1.5, "Amp_per_code": -0.02, "Amp_per_volt": 2.0,
     "Q_tank": 8.0, "G_loop": 2.8, "V_seed": 1e-3, "T_enable": 10e-9,
 }
@@ -41,30 +42,26 @@ def test_frequency_falls_with_code_and_rises_with_vtune():
     assert model.frequency(KNOWN, 3, 1.1, 0.55) > model.frequency(KNOWN, 3, 0.1, 0.55)
 
 
-def test_curvature_is_the_second_derivative_of_the_varactor_curve():
-    step = 1e-4
-    for vtune in (0.1, 0.5, 0.65, 0.9):
-        second = (model.capacitance(KNOWN, 0, vtune + step) - 2 * model.capacitance(KNOWN, 0, vtune)
-                  + model.capacitance(KNOWN, 0, vtune - step)) / step ** 2
-        assert model.curvature(KNOWN, vtune) == pytest.approx(second, rel=1e-5, abs=0)
+def test_pushing_at_a_knot_is_its_own_value():
+    # 35 fF/V off the tank at Vtune 0.55 V for 0.05 V above VDD_fit
+    assert model.supply_capacitance(KNOWN, 0.55) == pytest.approx(-35e-15, rel=1e-12, abs=0)
+    tank = model.capacitance(KNOWN, 3, 0.55)
+    ratio = model.frequency(KNOWN, 3, 0.55, 0.6) / model.frequency(KNOWN, 3, 0.55, 0.55)
+    assert ratio == pytest.approx(math.sqrt(tank / (tank - 1.75e-15)), rel=1e-12)
 
 
-def test_pushing_at_the_middle_of_the_curve_is_the_common_part():
-    # no curvature at V_var_mid: the tank loses 40 fF/V x 0.05 V at vdd 0.6 V
-    tank = model.capacitance(KNOWN, 3, 0.65)
-    ratio = model.frequency(KNOWN, 3, 0.65, 0.6) / model.frequency(KNOWN, 3, 0.65, 0.55)
-    assert ratio == pytest.approx(math.sqrt(tank / (tank - 2e-15)), rel=1e-12)
+def test_pushing_is_straight_between_knots_and_beyond_them():
+    # halfway between the knots at 0.55 and 0.65 V, and a fifth of a segment beyond each end
+    assert model.supply_capacitance(KNOWN, 0.6) == pytest.approx(-30e-15, rel=1e-12, abs=0)
+    assert model.supply_capacitance(KNOWN, 0.3) == pytest.approx(-47.5e-15, rel=1e-12, abs=0)
+    assert model.supply_capacitance(KNOWN, 0.0) == pytest.approx(-62.5e-15, rel=1e-12, abs=0)
+    assert model.supply_capacitance(KNOWN, 1.25) == pytest.approx(-37e-15, rel=1e-12, abs=0)
+    assert model.frequency(KNOWN, 3, 0.6, 0.6) > model.frequency(KNOWN, 3, 0.6, 0.5)
 
 
-def test_pushing_follows_the_curvature_and_its_sign():
-    # 150 fF on a 0.3 V width, one width either side of the middle: -/+1.0662 pF/V^2
-    bend = 2 * 150e-15 * math.tanh(1) * (1 - math.tanh(1) ** 2) / 0.09
-    assert bend == pytest.approx(1.0662e-12, rel=1e-4, abs=0)
-    assert model.curvature(KNOWN, 0.35) == pytest.approx(-bend, rel=1e-12, abs=0)
-    assert model.supply_capacitance(KNOWN, 0.35) == pytest.approx(-40e-15 - 0.2 * bend, rel=1e-12, abs=0)
-    assert model.supply_capacitance(KNOWN, 0.95) == pytest.approx(-40e-15 + 0.2 * bend, rel=1e-12, abs=0)
-    assert model.frequency(KNOWN, 3, 0.35, 0.6) > model.frequency(KNOWN, 3, 0.35, 0.5)
-    assert model.frequency(KNOWN, 3, 0.95, 0.6) < model.frequency(KNOWN, 3, 0.95, 0.5)
+def test_pushing_keeps_the_sign_of_a_knot():
+    raised = dict(KNOWN, C_push_1=20e-15, C_push_2=20e-15)
+    assert model.frequency(raised, 3, 0.6, 0.6) < model.frequency(raised, 3, 0.6, 0.5)
 
 
 def test_codes_with_more_bank_capacitance_push_less():
@@ -122,10 +119,15 @@ def test_capacitance_fit_needs_four_vtune_values():
         model.fit_capacitance(runs)
 
 
-def test_pushing_fit_needs_two_vtune_values():
-    slopes = {(code, 0.35): model.supply_capacitance(KNOWN, 0.35) for code in (0, 7)}
+def test_pushing_fit_needs_a_run_at_each_knot():
+    slopes = {(code, vtune): model.supply_capacitance(KNOWN, vtune) for code, vtune in model.PUSHING_POINTS}
+    assert model.fit_pushing(slopes)["C_push_2"] == pytest.approx(-25e-15, rel=1e-12, abs=0)
+    del slopes[model.PUSHING_POINTS[1]]
     with pytest.raises(MeasureError):
-        model.fit_pushing(slopes, KNOWN)
+        model.fit_pushing(slopes)
+    slopes[(7, 0.05)] = -60e-15
+    with pytest.raises(MeasureError):
+        model.fit_pushing(slopes)
 
 
 def test_a_loop_gain_under_one_gives_no_start_up():

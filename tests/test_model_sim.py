@@ -19,8 +19,14 @@ MODEL = {
     "V_var_mid": 0.65,
     "V_var_width": 0.35,
     "VDD_fit": 0.55,
-    "C_push": -40e-15,
-    "V_push_swing": 0.2,
+    "V_push_0": 0.05,
+    "V_push_1": 0.55,
+    "V_push_2": 0.65,
+    "V_push_3": 1.15,
+    "C_push_0": -60e-15,
+    "C_push_1": -35e-15,
+    "C_push_2": -25e-15,
+    "C_push_3": -35e-15,
     "Amp_fit": 1.5,
     "Amp_per_code": -0.02,
     "Amp_per_volt": 2.0,
@@ -93,12 +99,12 @@ def test_frequency_rises_with_vtune(benches, simulator):
 
 
 @pytest.mark.parametrize("simulator", SIMULATORS)
-def test_pushing_follows_the_varactor_curvature(benches, simulator):
+def test_pushing_follows_its_knots(benches, simulator):
     results = benches(simulator).results
-    for vtune in (0.35, 0.85):
+    # 0.35 V lies 0.6 of the way from the first knot to the second, 0.85 V 0.4 of the way
+    # from the third to the fourth
+    for vtune, per_volt in ((0.35, -45e-15), (0.85, -29e-15)):
         shape = math.tanh((0.65 - vtune) / 0.35)
-        curvature = -2 * 0.15e-12 * shape * (1 - shape ** 2) / 0.35 ** 2
-        per_volt = -40e-15 + 0.2 * curvature
         tank = 4e-12 + 3 * 60e-15 + 0.15e-12 * shape
         low = results[(3, vtune, 0.5, 1.8)]["freq_hz"]
         high = results[(3, vtune, 0.6, 1.8)]["freq_hz"]

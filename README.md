@@ -115,7 +115,7 @@ the first over their mean, and `doc/core_balance.rst` lists every coupling betwe
 | vdd | supply | 0.5 to 0.6 V | core rail, primary centre tap |
 | vbuf | supply | 1.62 to 1.98 V | buffer rail, bank logic, varactor and enable bias |
 | vss | ground | | secondary centre tap, substrate |
-| en | input | 1.8 V CMOS | enable, active high; low grounds the gate resistors and holds clk_p and clk_n low |
+| en | input | 1.8 V CMOS | enable, active high; low grounds the gate resistors, switches off the tank bias currents and holds clk_p and clk_n low |
 | band0, band1, band2 | input | 1.8 V CMOS | bank code, 0 gives the highest band |
 | vtune | input | 0.1 to 1.1 V | varactor control; frequency rises with it |
 | iref | input | 50 uA | bias reference, sunk by the replica; may rise with en |
@@ -123,63 +123,103 @@ the first over their mean, and `doc/core_balance.rst` lists every coupling betwe
 
 ## Results
 
-The figures below come from one run of `signoff run signoff/alcora.toml -j 5`, the run that CI
-makes, on the extracted core (capacitance only) with the other blocks from their schematics.
-The `xfmr` and `buffer` benches hold no core, so their figures come from the schematics alone.
-The drawn core's own clock row comes from `signoff run signoff/alcora_core.toml`. The `bank`
-and `model` rows come from the later run that `.ci/run` makes without `-j 5`, and `make
-model-fit` gave the same model figures. tt is
-0.55 V, 1.8 V and 27 C; slow is ss, 0.5 V, 1.62 V and 0 C with high poly resistance and MIM
-capacitance; fast is ff, 0.6 V, 1.98 V and 70 C with both low. Five crossings of these ranges
-are recorded in `doc/crossings.rst`. Only the model's own agreement row compares the
-real-number model, and `doc/datasheet.rst` gives the rest of its figures.
+The figures below come from one `.ci/run` in a clean clone, which runs `signoff run
+signoff/alcora.toml` on the extracted core (capacitance only) with the other blocks from their
+schematics. signoff's own table labels every row of that configuration "met on the schematic",
+because its kind is models, although each run's `cells.spice` holds the Magic extraction of
+alcora_core. The `xfmr` and `buffer` benches hold no core, so their figures come from the
+schematics alone. The drawn core's own clock row comes from `signoff run
+signoff/alcora_core.toml` in the same run. tt is 0.55 V, 1.8 V and 27 C; slow is ss, 0.5 V,
+1.62 V and 0 C with high poly resistance and MIM capacitance; fast is ff, 0.6 V, 1.98 V and 70 C
+with both low. Five crossings of these ranges are recorded in `doc/crossings.rst`, from an
+earlier design of the tank bias. Only the model's own rows compare the real-number model, and
+`doc/datasheet.rst` gives the rest of its figures.
 
 | Figure | Limit | tt | slow | fast | Testbench | Source |
 |---|---|---|---|---|---|---|
-| clock at code 3, Vtune 0.6 V (GHz) | 2.40 to 2.48 at tt, 2.20 to 2.68 | 2.447 | 2.348 | 2.550 | vco | extracted core |
-| drawn core with the transformer, code 3, Vtune 0.6 V (GHz) | 2.40 to 2.48 at tt | 2.450 | | | core | extracted core |
-| duty cycle at the clock pin (%) | 45 to 55 | 50.0 | 50.7 | 48.9 | vco | extracted core |
-| duty cycle, 20 mismatch samples (%) | 45 to 55 | | 49.9 to 51.3 | | vco | extracted core |
-| core, bias and buffers (mW) | at most 5 at tt | 2.66 | 2.19 | 3.37 | vco | extracted core |
-| core current in oscillation (mA) | | 3.83 | 3.51 | 4.15 | vco | extracted core |
+| clock at code 3, Vtune 0.6 V (GHz) | 2.40 to 2.48 at tt, 2.20 to 2.68 | 2.454 | 2.354 | 2.558 | vco | extracted core |
+| drawn core with the transformer, code 3, Vtune 0.6 V (GHz) | 2.40 to 2.48 at tt | 2.454 | | | core | extracted core |
+| duty cycle at clk_p (%) | 45 to 55 | 50.2 | 50.3 | 50.4 | vco | extracted core |
+| duty cycle at clk_n (%) | 45 to 55 | 50.2 | 50.3 | 50.4 | vco | extracted core |
+| duty cycle at clk_p, 20 mismatch samples (%) | 45 to 55 | | 49.9 to 50.8 | | vco | extracted core |
+| duty cycle at clk_n, 20 mismatch samples (%) | 45 to 55 | | 49.8 to 50.5 | | vco | extracted core |
+| core, bias and buffers (mW) | at most 5 at tt | 3.12 | 2.57 | 3.91 | vco | extracted core |
+| core current in oscillation (mA) | | 4.03 | 3.71 | 4.35 | vco | extracted core |
 | static pair current, en asserted, no oscillation (mA) | | 1.95 | 1.90 | 2.01 | bias | extracted core |
 | static pair current over the replica's copy | 0.8 to 1.2 | 0.953 | 0.931 | 0.978 | bias | extracted core |
-| disabled current from vdd (uA) | | 0.0001 | 0.00003 | 0.002 | vco | extracted core |
-| disabled current from vbuf (uA) | | 14.9 | 13.7 | 16.6 | vco | extracted core |
-| lowest frequency of the plane (GHz) | at most 2.40 | 2.238 | 2.135 | 2.346 | tune | extracted core |
-| highest frequency of the plane (GHz) | at least 2.48 | 2.664 | 2.567 | 2.763 | tune | extracted core |
-| least band overlap (MHz) | at least 0 | 21.8 | 16.6 | 27.3 | tune | extracted core |
-| least differential tank amplitude (V peak) | at least 0.5 at slow | 1.43 | 1.31 | 1.51 | tune | extracted core |
-| lowest source voltage (V) | at least -0.3 at fast | -0.242 | -0.222 | -0.250 | tune | extracted core |
-| least small-signal loop gain of 24 states | at least 2 | 2.88 | 3.04 | 2.54 | tune | extracted core |
-| largest oxide voltage, pair, varactors, off switches (V) | at most 1.8 | 1.65 | 1.64 | 1.64 | tune | extracted core |
-| tuning node ripple, peak to peak (mV) | | 52.9 | 44.5 | 58.0 | vco | extracted core |
-| start-up to 90%, 20 mismatch samples (ns) | at most 250 at slow | | 13.4 to 17.1 | | startup | extracted core |
+| current from vdd with en low (uA) | at most 1 | 0.0001 | 0.00003 | 0.002 | settle | extracted core |
+| current from vbuf with en low (uA) | at most 1 | 0.004 | 0.0001 | 0.70 | settle | extracted core |
+| clock 230 to 250 ns after en against 500 to 520 ns, reference flowing (%) | at most 0.05 | 0.0001 | 0.010 | 0.0001 | settle | extracted core |
+| the same, reference rising with en (%) | at most 0.05 | 0.0005 | 0.011 | 0.0003 | settle_cold | extracted core |
+| en to a clock within 0.05% of its settled value, reference flowing (ns) | | 114 | 121 | 110 | settle | extracted core |
+| the same, reference rising with en (ns) | | 102 | 111 | 97 | settle_cold | extracted core |
+| kicked clock against the settled clock (%) | at most 0.02 | 0.012 | 0.014 | 0.011 | settle | extracted core |
+| kicked tank against the settled tank (%) | at most 0.02 | 0.012 | 0.013 | 0.011 | settle | extracted core |
+| longest wait after a band change to 0.05% (ns) | at most 250 | 107 | 124 | 82 | band_step | extracted core |
+| lowest frequency of the plane (GHz) | at most 2.40 | 2.240 | 2.137 | 2.349 | tune | extracted core |
+| highest frequency of the plane (GHz) | at least 2.48 | 2.661 | 2.564 | 2.761 | tune | extracted core |
+| least band overlap (MHz) | at least 0 | 20.8 | 15.4 | 26.9 | tune | extracted core |
+| least fall from one code to the next at Vtune 0.6 V (MHz) | at least 1 | 41.1 | 41.8 | 40.1 | tune | extracted core |
+| least differential tank amplitude (V peak) | at least 0.5 at slow | 1.44 | 1.32 | 1.51 | tune | extracted core |
+| lowest source voltage (V) | at least -0.3 at fast | -0.237 | -0.219 | -0.246 | tune | extracted core |
+| least small-signal loop gain of 24 states | at least 2 | 2.77 | 2.94 | 2.45 | tune | extracted core |
+| largest oxide voltage, pair, varactors, off switches (V) | at most 1.8 | 1.56 | 1.55 | 1.54 | tune | extracted core |
+| tuning node ripple, peak to peak (mV) | | 92.6 | 79.6 | 100.2 | vco | extracted core |
+| start-up to 90%, 20 mismatch samples (ns) | at most 250 at slow | | 13.5 to 16.9 | | startup | extracted core |
 | start-up to 90%, iref rising with en (ns) | at most 250 at slow | | 15.1 | | startup_cold | extracted core |
-| start-up at 0.45 V, stretch (ns) | at most 250 | 13.9 | 15.7 | 13.7 | startup | extracted core |
-| buffer bias settling (ns) | at most 250 | 33 | 37 | 26 | buffer | schematic |
-| buffer self-bias phase margin (deg) | at least 60 | 92 | 73 | 96 | buffer | schematic |
+| start-up at 0.45 V, stretch (ns) | at most 250 | 13.1 to 15.3 over the three corners | | | startup | extracted core |
+| buffer bias settling (ns) | at most 250 | 32 | 34 | 25 | buffer | schematic |
+| buffer self-bias phase margin (deg) | at least 60 | 91 | 69 | 96 | buffer | schematic |
 | transformer Q, primary and secondary | 9.5 to 10.5 at tt | 9.99, 10.00 | 11.09, 11.14 | 8.63, 8.61 | xfmr | schematic |
 | signed secondary to primary ratio | 0.2 to 0.3 | 0.248 | 0.248 | 0.247 | xfmr | schematic |
-| phase noise at 1 MHz, Leeson estimate from .noise (dBc/Hz) | stretch, -110 | -120.8 | -121.3 | -120.0 | noise | extracted core |
+| phase noise at 1 MHz, Leeson estimate from .noise (dBc/Hz) | stretch, -110 | -120.7 | -121.2 | -119.8 | noise | extracted core |
 | bank carry step, code 3 to 4 over code 2 to 3 | 0.5 to 1.5 | 0.932 | 0.929 | 0.936 | bank | extracted core |
-| model frequency error, 24 points and codes 0 and 7 at 0.5 and 0.6 V (%) | at most 1 | 0.072 | 0.049 | 0.099 | model | model against extracted core |
+| model frequency error, 24 points and codes 0, 3, 7 at both supply ends (%) | at most 1 | MODEL_ERR_TT | MODEL_ERR_SLOW | MODEL_ERR_FAST | model | model against extracted core |
+| model pushing error over its tolerance | at most 1 | MODEL_PUSH_TT | MODEL_PUSH_SLOW | MODEL_PUSH_FAST | model | model against extracted core |
 | model in Icarus against Verilator (%) | | 0 | 0 | 0 | model | model |
-| core area (um2) | at most 20000 | 8184 | | | | drawn core |
+| core area (um2) | at most 20000 | 8117 | | | | drawn core |
+
+The oxide row also runs at fast and 0 C (1.60 V, row `oxide_stress_cold`), where the bands'
+bottom is 2.372 GHz (row `tuning_low_cold`).
 
 The replica sets a static pair current of about 1.95 mA at tt. In oscillation the tail-less
-pair draws 3.5 to 4.2 mA from vdd, because each device conducts hard near its peak gate drive.
-With en low the pair and buffers are off, and vdd draws under 0.003 uA. vbuf still draws 14 to
-17 uA, mostly in the three copies of the replica current (about 4 uA each) that hold the
-varactor and off-node bias, so that the tank's bias points stand ready at en. The figures are
-averaged over the transient before en, apart from the testbench's own reference.
+pair draws 3.7 to 4.4 mA from vdd, because each device conducts hard near its peak gate drive.
+The tank bias draws about 150 uA from vbuf while enabled, most of it in the varactor gate bias
+(below). With en low the pair, the buffers and every bias copy are off: vdd draws at most
+0.002 uA and vbuf at most 0.70 uA (fast, 70 C), both averaged over the transient before en,
+apart from the testbench's own reference.
 
-The tuning node ripple is 44 to 58 mV peak to peak. An FFT of the last 40 ns of the tt run put
-18 mV of it at twice the carrier (4.9 GHz) and under 1.3 mV rms below 1 GHz. The varactors'
-source and drain sit on the tuning node while their gates swing in antiphase, so the ripple is
-common to both and lies far above any synthesizer loop bandwidth. It moves the average
-tuning node by about 5 mV at tt, which the loop absorbs, and the clock figures above are
-measured with it present.
+### Settling
+
+When the swing starts, the varactors' nonlinear capacitance pulls charge from their gates and
+from the tuning node, and the tank's bias points move by tens of millivolts until it is
+returned. The varactor gates sit behind 5 kohm on a diode bias of 32 unit diodes fed with
+128 uA, which holds the voltage of one diode at 4 uA with a thirty-second of its impedance. The
+tuning node's decap is 0.6 pF behind 1 kohm, and the bank's off-node lines are passed from voff
+by nfets. The bias copies are off while disabled, so vvar, voff and the off nodes start from
+0 V at every en and charge within about 100 ns.
+
+The clock at the pin is then within 0.05% of its settled value 97 to 121 ns after en over the
+three corners, with the reference flowing before en or rising with it, and a band change with
+en held settles to 0.05% within 124 ns (slow, code 7 to 0). A synthesizer should therefore wait
+150 ns after en and after each change of the code before it counts the clock, and the rows
+hold 250 ns. `make settle-long` carries the tt run on to 2 us after en, and the clock stayed at
+2.453495 GHz within 0.0001% from 230 ns to 2 us (extracted core).
+
+The benches that kick the tank (vco, tune, bank, noise, sweep, core and the model's runs) start
+from the operating point with en held high, kick the tank at 2 ns, and measure from 30 ns after
+the kick. The settle bench shows at each corner that such a run reads the settled frequency
+within 0.015%, at the clock pin and at the tank. Only the startup, startup_cold, settle,
+settle_cold and band_step benches start from en low. The duty cycle measured this way is the
+settled one: measured from the first cycles after en, while the buffers' self-bias still
+settled, it had read 50.0% at tt, against 47.1% settled, which led to the resizing recorded in
+`doc/failures.rst`.
+
+The tuning node ripple is 80 to 100 mV peak to peak, larger than before the decap was reduced
+from 1.9 pF. An earlier FFT, with the larger decap, put most of it at twice the carrier, and it
+was not repeated. The varactors' source and drain sit on the tuning node while their gates swing
+in antiphase, so the ripple is common to both and lies far above any synthesizer loop
+bandwidth, and the clock figures above are measured with it present.
 
 The phase noise is an estimate: ngspice has no periodic noise analysis, so the noise factor is
 taken from `.noise` at the bias point, referred to a current across the tank, and combined with
@@ -187,21 +227,19 @@ the loaded tank's Q and its power in Leeson's formula. Rows still open are liste
 `signoff/pending`, which CI prints.
 
 The start-up testbench seeds the tank with a 20 ps differential current pulse at en, from the
-en-low operating point, with the reference flowing from t = 0. The `startup_cold` testbench
-raises iref with en at slow. The bias bypass then charges through a precharge pfet from vbuf,
-which a scaled replica of the pair turns off 50 to 110 mV below the bias target, and the core
-reaches 90% 15.1 ns after en, inside the 13.4 to 17.1 ns of the mismatch samples with the
-reference flowing first, so in that run the reference needed no lead time before en. At each corner
-the tune testbench prints the code-0 amplitude at Vtune 1.1 V and the code-7 amplitude at 0.1 V.
-The fast code-0 amplitude (1.64 V) is 1.25 times the slow code-7 amplitude (1.31 V).
+en-low operating point, with the reference flowing from t = 0, and runs 150 ns. The
+`startup_cold` testbench raises iref with en at slow. The bias bypass then charges through a
+precharge pfet from vbuf, which a scaled replica of the pair turns off 50 to 110 mV below the
+bias target, and the core reaches 90% 15.1 ns after en, inside the 13.5 to 16.9 ns of the
+mismatch samples with the reference flowing first. The settle_cold row shows that the
+frequency settles as fast in that case, so the reference needs no lead time before en.
 
-Three further runs were recorded once on the extracted core. `make startup-step` gave t90 of
-16.625 and 17.104 ns at a 4 ps maximum step and 16.622 and 17.101 ns at 2 ps, for the same two
-samples at slow. `make lead-effect` gave 2.4475 GHz at tt with the transformer's leads and
-2.4665 GHz with them shorted, so the leads lower the clock by 0.8%. `make sweep` runs code 3
-from Vtune 0.1 to 1.1 V in 0.1 V steps at the three corners. It gave 2.411 to 2.487 GHz at tt,
-2.312 to 2.384 GHz at slow and 2.514 to 2.595 GHz at fast, rising at every step, with a slope of
-36 to 99 MHz/V and 72 to 81 MHz/V on average.
+Three further runs were recorded once on the extracted core with the tank bias of the
+signed-off design and were not repeated: `make startup-step` gave t90 of 16.625 and 17.104 ns
+at a 4 ps maximum step and 16.622 and 17.101 ns at 2 ps for the same two samples at slow,
+`make lead-effect` gave 2.4475 GHz at tt with the transformer's leads and 2.4665 GHz with them
+shorted, and `make sweep` gave code 3 from 2.411 to 2.487 GHz at tt over Vtune 0.1 to 1.1 V,
+rising at every step.
 
 ## Model and datasheet
 
