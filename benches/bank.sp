@@ -15,7 +15,7 @@ save xvco.tank_p xvco.tank_n xvco.src_p xvco.src_n
 foreach code 2 3 4
   alterparam code = $code
   reset
-  tran 4p 58n 0 4p
+  tran 4p 46n 0 4p
   let tank_p = v(xvco.tank_p)
   let tank_n = v(xvco.tank_n)
   let src_p = v(xvco.src_p)

@@ -16,7 +16,7 @@ set wr_singlescale
 set wr_vecnames
 option numdgt=9
 save xvco.tank_p xvco.tank_n xvco.src_p xvco.src_n
-tran 4p 58n 0 4p
+tran 4p 46n 0 4p
 let tank_p = v(xvco.tank_p)
 let tank_n = v(xvco.tank_n)
 let src_p = v(xvco.src_p)

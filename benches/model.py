@@ -96,7 +96,7 @@ alterparam code = {code}
 alterparam vt = {vtune}
 alterparam vdd = {vdd}
 reset
-tran 4p 58n 0 4p
+tran 4p 46n 0 4p
 let tank_p = v(xvco.tank_p)
 let tank_n = v(xvco.tank_n)
 let src_p = v(xvco.src_p)

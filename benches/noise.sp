@@ -33,7 +33,7 @@ destroy all
 
 * amplitude in steady oscillation
 reset
-tran 4p 58n 0 4p
+tran 4p 46n 0 4p
 let tank_p = v(xvco.tank_p)
 let tank_n = v(xvco.tank_n)
 wrdata amplitude.dat tank_p tank_n

@@ -15,7 +15,7 @@ save xvco.tank_p xvco.tank_n xvco.src_p xvco.src_n
 foreach vt 0.1 0.2 0.3 0.4 0.5 0.6 0.7 0.8 0.9 1.0 1.1
   alterparam vt = $vt
   reset
-  tran 4p 58n 0 4p
+  tran 4p 46n 0 4p
   let tank_p = v(xvco.tank_p)
   let tank_n = v(xvco.tank_n)
   let src_p = v(xvco.src_p)

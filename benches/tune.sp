@@ -38,7 +38,7 @@ foreach code 0 1 2 3 4 5 6 7
 
     * kicked run
     reset
-    tran 4p 58n 0 4p
+    tran 4p 46n 0 4p
     let tank_p = v(xvco.tank_p)
     let tank_n = v(xvco.tank_n)
     let src_p = v(xvco.src_p)

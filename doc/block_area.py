@@ -14,7 +14,7 @@ import sys
 
 SPICE = os.path.join(os.path.dirname(os.path.abspath(__file__)), "..", "spice")
 BLOCKS = ("alcora_core", "alcora_bias", "alcora_tank_bias", "alcora_buffer")
-DRAWN_CORE_UM2 = 8183.9
+DRAWN_CORE_UM2 = 8116.7
 
 # margins in um around the drawn body
 MIM_MARGIN = 2.0
@@ -49,7 +49,8 @@ def footprint(line):
 def devices(block):
     with open(os.path.join(SPICE, block + ".spice")) as handle:
         lines = [line for line in handle if line.lower().startswith("x")]
-    return sum(footprint(line.split("$")[0]) for line in lines)
+    # a kit device with m= stands for m copies
+    return sum(footprint(line.split("$")[0]) * value(line.split("$")[0], "m", 1) for line in lines)
 
 
 def main(argv):

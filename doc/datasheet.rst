@@ -442,22 +442,28 @@ compiles and runs it with a set of parameters. The frequency is
 
 .. math::
 
-   f = \frac{1 + K_{push}(V_{tune}) (V_{DD} - V_{DD,fit})}
-            {2 \pi \sqrt{L_{diff} \left(C_{fixed} + n C_{unit}
-             + C_{var,half} \tanh\frac{V_{var,mid} - V_{tune}}{V_{var,width}}\right)}}
+   f = \frac{1}{2 \pi \sqrt{L_{diff} \left(C_{fixed} + n C_{unit}
+        + C_{var,half} \tanh\frac{V_{var,mid} - V_{tune}}{V_{var,width}}
+        + C_{push}(V_{tune}) (V_{DD} - V_{DD,fit})\right)}}
 
-with K_push a straight line through its values at Vtune 0.35 and 0.85 V. The amplitude is
-linear in the code and the supply. The start-up delay is T_enable plus the time that the
-envelope takes to grow from 1 mV to 90% of the amplitude at the rate (G_loop - 1) pi f / Q_tank
-that the small-signal loop gain sets.
+where C_push(Vtune), the tank's capacitance change per volt of vdd, is taken straight between
+its values at four knots in Vtune, V_push_0 to V_push_3, and along the end segments beyond
+them. The swing grows with vdd (about 3 V/V) and moves the varactors' and the junctions'
+capacitance, by an amount that depends on Vtune but hardly on the code, so a code with more
+bank capacitance pushes less by its own tank capacitance alone. The amplitude is linear in the
+code and the supply. The start-up delay is T_enable plus the time that the envelope takes to
+grow from 1 mV to 90% of the amplitude at the rate (G_loop - 1) pi f / Q_tank that the
+small-signal loop gain sets.
 
 The ``model`` bench fits the parameters at each corner from its own runs, at points that the
 comparison never uses. The transformer alone gives L_diff. Whole-circuit runs in oscillation on
-the extracted core give C_fixed, C_unit and the varactor curve (codes 0, 3 and 7 at
-Vtune 0, 0.35, 0.85 and 1.2 V) and the pushing (code 3 at vdd 0.5 and 0.6 V, at
-Vtune 0.35 and 0.85 V). An admittance sweep and a start-up run at code 3 and Vtune 0.35 V give
-Q_tank, G_loop and T_enable. The bench then compares the model with whole-circuit runs at every
-code at Vtune 0.1, 0.6 and 1.1 V, and at codes 0 and 7 at Vtune 0.6 V and both supply ends.
+the extracted core, kicked from the operating point with en high and measured from 30 ns
+after the kick, give C_fixed, C_unit and the varactor curve (code 0 at Vtune 0 and 1.2 V at the
+corner's vdd, and the lines through the pushing runs), and the knots (code 0 at Vtune 0.05 V,
+code 3 at 0.55 and 1.15 V, and code 7 at 0.65 V, each at vdd 0.5 and 0.6 V). An admittance
+sweep and a start-up run from en at code 7 and Vtune 0 V give Q_tank, G_loop and T_enable. The
+bench then compares the model with whole-circuit runs at every code at Vtune 0.1, 0.6 and
+1.1 V, and at codes 0, 3 and 7 at those Vtune values at vdd 0.5 and 0.6 V.
 
 .. list-table:: Fitted parameters (``make model-fit``, extracted core)
    :header-rows: 1
@@ -554,16 +560,16 @@ Area
      - Area (um2)
      - Source
    * - alcora_core
-     - 8184
-     - drawn, 60.4 x 135.6 um (``signoff run signoff/alcora_core.toml``)
+     - 8117
+     - drawn, 59.9 x 135.6 um (``signoff run signoff/alcora_core.toml``)
    * - alcora_bias
-     - 12752
+     - 13168
      - estimated from its devices (``python3 doc/block_area.py``)
    * - alcora_tank_bias
-     - 1399
+     - 1190
      - estimated from its devices
    * - alcora_buffer, each of two
-     - 561
+     - 588
      - estimated from its devices
    * - alcora_xfmr
      -
@@ -571,7 +577,7 @@ Area
 
 The estimate sums each device's drawn size with the spacing that the kit's generators put
 around it, and scales the sum by the drawn core's ratio of cell area to the same sum of its
-own devices (0.986). The bias block is mostly its 22 pF bypass, twelve 30 x 30 um MIM
+own devices (1.018). The bias block is mostly its 22 pF bypass, twelve 30 x 30 um MIM
 capacitors.
 
 .. image:: alcora_core_layout.png

@@ -271,7 +271,9 @@ results table of the README, on the extracted core unless stated.
      - The model's pushing was one straight line in Vtune shared by every code, and the
        agreement row could not see it (within 0.3% with its sign flipped).
      - medium
-     - Pushing fitted per code and Vtune from runs that the comparison never uses.
+     - The tank's capacitance change per volt of vdd, taken straight between four knots in
+       Vtune that runs at both supply ends fit, with every code's pushing following from its
+       own tank capacitance. The runs sit at Vtune values that the comparison never uses.
      - Row ``model_pushing``: the model's change between vdd 0.5 and 0.6 V within 20% of the
        transistors', or 0.5 MHz, at the nine points, at every corner.
    * - 29
@@ -289,7 +291,8 @@ results table of the README, on the extracted core unless stated.
      - low
      - ``make test`` and ``make plots`` install what they import into a virtual environment
        under ``build/``.
-     - ``make test`` run with the distribution's python3 (``make test PYTHON3=/usr/bin/python3``).
+     - ``make test PYTHON3=/usr/bin/python3`` in a clean clone, where that python3 refuses
+       ``pip install pytest`` as externally managed: 167 tests passed.
    * - 31
      - Nothing held the bank's direction, and only clk_p's duty cycle was held.
      - low

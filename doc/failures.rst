@@ -184,3 +184,17 @@ capacitors of 12 um instead of 16.5 um. Pushing fell only to 111 MHz/V while the
 52 MHz/V, a ratio of 2.1 against 1.6, and the band would have narrowed with it, so the change
 was not kept. Most of the pushing at that point therefore comes from capacitance that the
 amplitude moves outside the varactors (the pair and the bank switches). The goal is not met.
+
+Model pushing from the varactor curve's shape
+---------------------------------------------
+
+The model's pushing was first a part common to every state plus an AM-to-FM part shaped by the
+curvature of the fitted varactor curve, fitted from runs at Vtune 0.35 and 0.85 V. On the
+extracted core with the present tank bias its error came to 1.02, 1.89 and 1.16 times the
+tolerance of row ``model_pushing`` at tt, slow and fast (``signoff run``), worst at Vtune 0.6 V.
+The transistors' capacitance change per volt of vdd falls from about -60 to -20 fF/V between
+Vtune 0.1 and 0.85 V and rises again to -35 fF/V at 1.1 V, which the fitted curve's curvature
+places wrongly, and a third term on its slope made slow worse (2.03). Its capacitance change
+hardly depends on the code, so the model now takes it straight between four knots in Vtune
+(0.05, 0.55, 0.65 and 1.15 V), fitted from runs at both supply ends, and the error came to 0.37
+at slow and 0.54 at fast (``signoff sim ... model``).

@@ -678,6 +678,8 @@ def test_frequency_resolution_is_better_than_five_parts_in_a_hundred_thousand():
         rises = measure.crossings(time, value, 0.0, True)
         found = measure.frequency_between(rises, 32e-9, 58e-9, measure.MIN_CYCLES)
         assert abs(found / frequency - 1) < 5e-5 / 10
+        found = measure.frequency_between(rises, measure.KICK_START, measure.TANK_END, measure.TANK_CYCLES)
+        assert abs(found / frequency - 1) < 5e-5 / 10
         table = {"time": time, "tank_p": [v / 2 for v in value], "tank_n": [-v / 2 for v in value],
                  "src_p": value, "src_n": value}
         assert abs(measure.oscillation(table, "known", start=32e-9)[0] * 1e9 / frequency - 1) < 5e-6
@@ -835,3 +837,13 @@ def test_bank_fall_needs_every_code():
     del results[(5, 0.6)]
     with pytest.raises(measure.MeasureError):
         measure.bank_fall(results)
+
+
+def test_oscillation_needs_its_cycles_after_the_kick():
+    time, value = sampled(lambda t: math.sin(2 * math.pi * 1.5e9 * t), measure.TANK_END)
+    table = {"time": time, "tank_p": value, "tank_n": [0.0] * len(time), "src_p": value, "src_n": value}
+    with pytest.raises(measure.MeasureError):
+        measure.oscillation(table, "short")
+    time, value = sampled(lambda t: math.sin(2 * math.pi * 2.1e9 * t), measure.TANK_END)
+    table = {"time": time, "tank_p": value, "tank_n": [0.0] * len(time), "src_p": value, "src_n": value}
+    assert measure.oscillation(table, "long enough")[0] == pytest.approx(2.1, rel=1e-5)

@@ -76,7 +76,7 @@ The guard rings of the pair's sections and of the dummies abut along the row. Th
 bridged on local interconnect at the bottom of the rings, and a metal4 line down the axis ties
 them to the vss pin, so the rings do not reach vss through the substrate alone.
 
-The cell measures 59.9 x 135.6 um, 8119 um2 (`signoff run signoff/alcora_core.toml`), against a
+The cell measures 59.9 x 135.6 um, 8117 um2 (`signoff run signoff/alcora_core.toml`), against a
 budget of 20000 um2 that a goal in that configuration holds. Measured from the generator cells'
 bounding boxes in the GDS that `make layout` writes, the area divides as follows.
 
@@ -85,8 +85,8 @@ bounding boxes in the GDS that `make layout` writes, the area divides as follows
 | bank off-node resistors, fourteen of 200 um | 2898 | 35.7 |
 | MIM capacitors, twenty | 1923 | 23.7 |
 | pair with its dummies | 275 | 3.4 |
-| switches, varactors, gate and varactor bias resistors | 453 | 5.6 |
-| wiring and spacing | 2570 | 31.7 |
+| switches, varactors, gate and varactor bias resistors | 408 | 5.0 |
+| wiring and spacing | 2613 | 32.2 |
 
 The wiring capacitance of each mirrored pair of nets below comes from the extracted layout.
 `signoff extract signoff/alcora_core.toml alcora_core` wrote the extraction, and
@@ -96,9 +96,9 @@ the first over their mean, and `doc/core_balance.rst` lists every coupling betwe
 
 | Nets | Total, p (fF) | Total, n (fF) | Between them (fF) | Imbalance (%) |
 |---|---|---|---|---|
-| tank_p, tank_n | 142.30 | 142.29 | 20.92 | 0.0 |
+| tank_p, tank_n | 142.29 | 142.29 | 20.92 | 0.0 |
 | src_p, src_n | 39.52 | 39.62 | 5.30 | +0.2 |
-| gate_p, gate_n | 50.50 | 50.56 | 3.62 | +0.1 |
+| gate_p, gate_n | 50.43 | 50.49 | 3.62 | +0.1 |
 | var_p, var_n | 39.70 | 39.85 | 0.00 | +0.4 |
 
 | Coupling | (fF) | Mirror image | (fF) | Imbalance (%) |
@@ -245,13 +245,16 @@ rising at every step.
 
 `model/alcora_vco.sv` is a real-number SystemVerilog model of `alcora_vco` with the IP's own
 pins. It gives the frequency from the tank's inductance, fixed capacitance, bank unit and a
-tanh curve of the varactors, with a supply pushing term, and the amplitude and the start-up
-delay from en, and it drives clk_p and clk_n. The `model` testbench fits its parameters at
-each corner from transistor runs on the extracted core at Vtune values and supplies that it
-never compares, runs it in Icarus and in Verilator, and compares it with whole-circuit runs at
-every code at Vtune 0.1, 0.6 and 1.1 V and at codes 0 and 7 at both supply ends. The datasheet,
-`doc/datasheet.rst`, gives the electrical characteristics over the corners with the source and
-run of each figure, the fitted parameters, Kvco per band and the area.
+tanh curve of the varactors, with the tank's capacitance change per volt of vdd taken straight
+between four knots in Vtune, and the amplitude and the start-up delay from en, and it drives
+clk_p and clk_n. The `model` testbench fits its parameters at each corner from transistor runs
+on the extracted core at Vtune values that it never compares, runs it in Icarus and in
+Verilator, and compares it with whole-circuit runs at every code at Vtune 0.1, 0.6 and 1.1 V,
+and at codes 0, 3 and 7 at those Vtune values at vdd 0.5 and 0.6 V, where it also prints the
+transistors' pushing beside the model's. The datasheet, `doc/datasheet.rst`, gives the
+electrical characteristics over the corners with the source and run of each figure, the waits
+after en and after a band change, pushing beside Kvco with the core rail's ripple and noise
+requirement, the fitted parameters, Kvco per band and the area.
 
 ## Use
 
@@ -270,23 +273,26 @@ and the tests with
 
     make test
 
-Each command does its own set-up: `make typical` draws the core first, and `make test` installs
-pytest when it is missing. `bash .ci/run` installs any missing tool, runs `make layout` and
-`make test`, and then `signoff run` on each configuration in `signoff/`, as CI does.
-`make crossings`, `make sweep`, `make startup-step` and `make lead-effect` run the longer studies
-that CI leaves out, and `make layout-png` redraws the layout plot with KLayout. `make model-fit`
-fits the model at the three corners, `make model-sweep` runs it over the whole tuning plane and
-supply range with those parameters, and `make plots` redraws the datasheet's plots from both,
-after installing matplotlib when it is missing.
+Each command does its own set-up: `make typical` draws the core first, and `make test` makes a
+virtual environment under `build/venv` and installs pytest into it when it is missing, because a
+distribution's own python3 refuses pip installs (`make test PYTHON3=/usr/bin/python3` picks the
+interpreter that the environment is made from). `bash .ci/run` installs any missing tool, runs
+`make layout` and `make test`, then `signoff run` on each configuration in `signoff/`, as CI
+does, and prints its wall and CPU time. `make crossings`, `make sweep`, `make startup-step`,
+`make lead-effect` and `make settle-long` run the longer studies that CI leaves out, and
+`make layout-png` redraws the layout plot with KLayout. `make model-fit` fits the model at the
+three corners, `make model-sweep` runs it over the whole tuning plane and supply range with
+those parameters, and `make plots` redraws the datasheet's plots from both, after installing
+matplotlib into the same environment.
 
 ## Repository
 
 | Path | Contents |
 |---|---|
 | `spice/` | the blocks |
-| `layout/` | the core's layout script and the script that plots it |
-| `benches/` | ngspice testbenches, `measure.py`, which takes the figures from their tables, and the crossings' configuration |
+| `layout/` | the core's layout script, the script that plots it and `balance.py`, which reads the extracted capacitance of the mirrored nets |
+| `benches/` | ngspice testbenches, `measure.py`, which takes the figures from their tables, the tuning plane's and the model's command benches, and the crossings' configuration |
 | `signoff/` | the configurations of the whole circuit and of the drawn core, the copied limits and the pending list |
-| `tests/` | tests of the measurements, the start-up check on an unbiased copy, planted faults |
+| `tests/` | tests of the measurements, the start-up check on an unbiased copy, planted faults, and the inputs the tests write in `tests/cases/` |
 | `model/` | the real-number SystemVerilog model, its testbench, the script that runs it in Icarus or Verilator, and its sweeps |
-| `doc/` | the datasheet and its plots with the scripts that make them, the review table, the crossings, the design failures met and the layout plot |
+| `doc/` | the datasheet and its plots with the scripts that make them, the review table, the crossings, the design failures met, the layout plot and the core's balance table that `layout/balance.py` wrote |
