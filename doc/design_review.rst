@@ -305,7 +305,9 @@ results table of the README, on the extracted core unless stated.
      - medium
      - Kicked runs start settled, the start-up samples end at 150 ns, the tuning plane runs as
        three parallel runs, and the model is fitted from fewer runs.
-     - ``.ci/run`` prints its wall and CPU time.
+     - ``.ci/run`` prints its wall and CPU time: 1825 s and 144 CPU minutes for a clean clone
+       on 8 cores with the rows of findings 25 to 31 added, above the aim of 110 CPU minutes
+       and under the 180-minute ceiling.
    * - 33
      - An hd flip-flop cannot be the synthesizer's first divider at slow.
      - medium

@@ -154,7 +154,7 @@ earlier design of the tank bias. Only the model's own rows compare the real-numb
 | en to a clock within 0.05% of its settled value, reference flowing (ns) | | 114 | 121 | 110 | settle | extracted core |
 | the same, reference rising with en (ns) | | 102 | 111 | 97 | settle_cold | extracted core |
 | kicked clock against the settled clock (%) | at most 0.02 | 0.012 | 0.014 | 0.011 | settle | extracted core |
-| kicked tank against the settled tank (%) | at most 0.02 | 0.012 | 0.013 | 0.011 | settle | extracted core |
+| kicked tank against the settled tank (%) | at most 0.02 | 0.014 | 0.015 | 0.014 | settle | extracted core |
 | longest wait after a band change to 0.05% (ns) | at most 250 | 107 | 124 | 82 | band_step | extracted core |
 | lowest frequency of the plane (GHz) | at most 2.40 | 2.240 | 2.137 | 2.349 | tune | extracted core |
 | highest frequency of the plane (GHz) | at least 2.48 | 2.661 | 2.564 | 2.761 | tune | extracted core |
@@ -174,8 +174,8 @@ earlier design of the tank bias. Only the model's own rows compare the real-numb
 | signed secondary to primary ratio | 0.2 to 0.3 | 0.248 | 0.248 | 0.247 | xfmr | schematic |
 | phase noise at 1 MHz, Leeson estimate from .noise (dBc/Hz) | stretch, -110 | -120.7 | -121.2 | -119.8 | noise | extracted core |
 | bank carry step, code 3 to 4 over code 2 to 3 | 0.5 to 1.5 | 0.932 | 0.929 | 0.936 | bank | extracted core |
-| model frequency error, 24 points and codes 0, 3, 7 at both supply ends (%) | at most 1 | MODEL_ERR_TT | MODEL_ERR_SLOW | MODEL_ERR_FAST | model | model against extracted core |
-| model pushing error over its tolerance | at most 1 | MODEL_PUSH_TT | MODEL_PUSH_SLOW | MODEL_PUSH_FAST | model | model against extracted core |
+| model frequency error, 24 points and codes 0, 3, 7 at both supply ends (%) | at most 1 | 0.105 | 0.077 | 0.072 | model | model against extracted core |
+| model pushing error over its tolerance | at most 1 | 0.37 | 0.37 | 0.54 | model | model against extracted core |
 | model in Icarus against Verilator (%) | | 0 | 0 | 0 | model | model |
 | core area (um2) | at most 20000 | 8117 | | | | drawn core |
 
@@ -208,8 +208,8 @@ hold 250 ns. `make settle-long` carries the tt run on to 2 us after en, and the 
 
 The benches that kick the tank (vco, tune, bank, noise, sweep, core and the model's runs) start
 from the operating point with en held high, kick the tank at 2 ns, and measure from 30 ns after
-the kick. The settle bench shows at each corner that such a run reads the settled frequency
-within 0.015%, at the clock pin and at the tank. Only the startup, startup_cold, settle,
+the kick, the clock over 50 cycles and the tank over the 14 ns up to 46 ns. The settle bench shows at each corner that such a run reads the settled frequency
+within 0.016%, at the clock pin and at the tank. Only the startup, startup_cold, settle,
 settle_cold and band_step benches start from en low. The duty cycle measured this way is the
 settled one: measured from the first cycles after en, while the buffers' self-bias still
 settled, it had read 50.0% at tt, against 47.1% settled, which led to the resizing recorded in
@@ -278,7 +278,9 @@ virtual environment under `build/venv` and installs pytest into it when it is mi
 distribution's own python3 refuses pip installs (`make test PYTHON3=/usr/bin/python3` picks the
 interpreter that the environment is made from). `bash .ci/run` installs any missing tool, runs
 `make layout` and `make test`, then `signoff run` on each configuration in `signoff/`, as CI
-does, and prints its wall and CPU time. `make crossings`, `make sweep`, `make startup-step`,
+does, and prints its wall and CPU time. On the 8-core machine here a clean clone took 1825 s
+and 144 CPU minutes, against an aim of 110 CPU minutes that it does not meet. The model bench
+took 41 of them, the tuning plane about 25 and the start-up samples about 17. `make crossings`, `make sweep`, `make startup-step`,
 `make lead-effect` and `make settle-long` run the longer studies that CI leaves out, and
 `make layout-png` redraws the layout plot with KLayout. `make model-fit` fits the model at the
 three corners, `make model-sweep` runs it over the whole tuning plane and supply range with
