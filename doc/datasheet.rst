@@ -164,9 +164,11 @@ off nodes start from 0 V at every enable.
 
 A synthesizer should wait 150 ns after en and after each change of the band code before it
 counts the clock. The figures are extracted, at code 3 and Vtune 0.6 V for en, from ``signoff
-run signoff/alcora.toml``. The settled value is the clock 500 to 520 ns after en, and 180 to
-200 ns after a band change. Rows hold the clock 230 to 250 ns after en within 0.05% of its
-settled value (at most 0.011% at slow) and the band-change wait at 250 ns. The slowest band
+run signoff/alcora.toml``, apart from the band change at fast, which CI no longer runs and
+which comes from an earlier ``signoff run`` of the same circuit and bench at all three corners.
+The settled value is the clock 500 to 520 ns after en, and 180 to 200 ns after a band change.
+Rows hold the clock 230 to 250 ns after en within 0.05% of its settled value (at most 0.011% at
+slow) and the band-change wait at 250 ns at tt and slow. The slowest band
 change is one that turns bank units off, because their off nodes charge from 0 V to the
 off-node bias through 200 kohm. ``make settle-long`` carries the tt run on to 2 us after en, and there the
 clock stayed at 2.453495 GHz within 0.0001% from 230 ns to 2 us (extracted core).

@@ -155,7 +155,7 @@ earlier design of the tank bias. Only the model's own rows compare the real-numb
 | the same, reference rising with en (ns) | | 102 | 111 | 97 | settle_cold | extracted core |
 | kicked clock against the settled clock (%) | at most 0.02 | 0.012 | 0.014 | 0.011 | settle | extracted core |
 | kicked tank against the settled tank (%) | at most 0.02 | 0.014 | 0.015 | 0.014 | settle | extracted core |
-| longest wait after a band change to 0.05% (ns) | at most 250 | 107 | 124 | 82 | band_step | extracted core |
+| longest wait after a band change to 0.05% (ns) | at most 250 at tt and slow | 107 | 124 | 82, from an earlier run at all three corners | band_step | extracted core |
 | lowest frequency of the plane (GHz) | at most 2.40 | 2.240 | 2.137 | 2.349 | tune | extracted core |
 | highest frequency of the plane (GHz) | at least 2.48 | 2.661 | 2.564 | 2.761 | tune | extracted core |
 | least band overlap (MHz) | at least 0 | 20.8 | 15.4 | 26.9 | tune | extracted core |
