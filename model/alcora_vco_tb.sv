@@ -28,6 +28,7 @@ module alcora_vco_tb #(
 );
 
   localparam int  MEASURED_EDGES = 200;
+  localparam int  LINE_CHARS     = 1024;
   localparam real SETTLE_S       = 1e-9;
   localparam real IDLE_S         = 2e-9;
   localparam real WAIT_S         = 1e-6;
@@ -88,16 +89,19 @@ module alcora_vco_tb #(
   endfunction
 
   // start-up, then the clk_p period, at the inputs already driven
+  // icarus 12 aborts on a join_any inside an automatic task, so this one is static
   /* verilator lint_off ZERODLY */
-  task automatic measure(output real freq_clk_hz, output real t_start_clk_s);
+  task static measure(output real freq_clk_hz, output real t_start_clk_s);
     realtime enabled_at;
     realtime first_edge;
     realtime last_edge;
-    real limit_s;
+    time limit;
     bit clocked;
 
-    limit_s = WAIT_S;
-    if (t_start_s > 0.0 && t_start_s < 1.0) limit_s += 2.0 * t_start_s;
+    // a delay inside a fork truncates a task's real to an integer in verilator 5.032, so the
+    // timeout is held in whole picoseconds
+    limit = time'(WAIT_S * 1s);
+    if (t_start_s > 0.0 && t_start_s < 1.0) limit += time'(2.0 * t_start_s * 1s);
 
     en = 1'b1;
     enabled_at = $realtime;
@@ -107,7 +111,7 @@ module alcora_vco_tb #(
         @(posedge clk_p);
         clocked = 1'b1;
       end
-      #(limit_s * 1s);
+      #limit;
     join_any
     disable fork;
 
@@ -149,6 +153,7 @@ module alcora_vco_tb #(
   initial begin
     string points_name;
     string results_name;
+    logic [8*LINE_CHARS-1:0] buffer;
     string line;
     string rest;
     int points_file;
@@ -177,8 +182,12 @@ module alcora_vco_tb #(
     // a continue in this loop loses count in verilator 5.046, so blank lines are skipped by the if
     line_number = 0;
     count = 0;
-    while ($fgets(line, points_file) > 0) begin
+    while ($fgets(buffer, points_file) > 0) begin
+      // icarus 12 reads a line into a vector only, not into a string
+      line = string'(buffer);
       line_number++;
+      if (line.len() == LINE_CHARS && line[LINE_CHARS-1] != "\n")
+        $fatal(1, "%s:%0d: longer than %0d characters", points_name, line_number, LINE_CHARS - 1);
       if (!blank(line)) begin
         // a trailing %s that finds nothing makes verilator return -1 rather than 4, so scan twice
         fields = $sscanf(line, "%d %f %f %f", code, vtune_value, vdd_value, vbuf_value);

@@ -128,6 +128,15 @@ def test_start_up_delay(benches, simulator):
     assert result["t_start_clk_s"] < result["t_start_s"] + 1 / F_KNOWN
 
 
+# a start past the testbench's 1 us wait is seen only through the timeout's allowance of twice t_start
+@pytest.mark.parametrize("simulator", SIMULATORS)
+def test_slow_start_is_waited_for(tmp_path, simulator):
+    result, = simulate.run(simulator, dict(MODEL, G_loop=1.005), [KNOWN], tmp_path)
+    assert result["t_start_s"] > 1e-6
+    assert result["t_start_s"] - 1e-15 <= result["t_start_clk_s"] < result["t_start_s"] + 1 / F_KNOWN
+    assert relative(result["freq_clk_hz"], F_KNOWN) < 1e-4
+
+
 @pytest.mark.parametrize("simulator", SIMULATORS)
 @pytest.mark.parametrize("point", (CORE_LOW, BUFFER_LOW))
 def test_low_supply_holds_off(benches, simulator, point):
@@ -168,7 +177,7 @@ def test_bad_point(benches, point):
 
 @pytest.mark.parametrize("simulator", SIMULATORS)
 @pytest.mark.parametrize("text", ["3 0.6 0.55 1.8\n3 0.6 high 1.8\n", "3 0.6 0.55 1.8 1.8\n",
-                                  "9 0.6 0.55 1.8\n", "\n", None])
+                                  "9 0.6 0.55 1.8\n", "3 0.6 0.55 1.8" + " " * 1100 + "\n", "\n", None])
 def test_testbench_rejects_points(benches, tmp_path, simulator, text):
     points_path = tmp_path / "points.txt"
     if text is not None:
