@@ -1,9 +1,9 @@
 CONFIG := signoff/alcora.toml
 PDK_ROOT ?= /opt/pdk
-BENCHES := xfmr buffer bias vco tune startup noise sweep bank settle settle_cold band_step
+BENCHES := xfmr buffer vvar_buffer bias vco tune startup noise sweep bank settle settle_cold band_step
 COPY = rm -rf $(1) && mkdir -p $(1) && git ls-files | tar -cT - | tar -xC $(1)
 
-.PHONY: test typical signoff sweep startup-step lead-effect crossings layout layout-png model-fit model-sweep plots settle-long
+.PHONY: test typical signoff sweep startup-step lead-effect crossings layout layout-png model-fit model-sweep plots settle-long band-step-long
 
 # what the tests and plots import goes into a virtual environment under build/, because a
 # distribution's own python3 refuses pip installs into it
@@ -30,13 +30,13 @@ sweep: layout
 # each block's shortest bench at the crossings of process, supply, temperature and passives
 CROSSINGS := fast_hot_low,fast_cold_high,slow_hot,slow_passives_low,fast_passives_high
 crossings: layout
-	signoff sim benches/crossings.toml xfmr buffer bias vco tune startup --corner $(CROSSINGS) --samples 0 --out build/crossings
+	signoff sim benches/crossings.toml xfmr buffer vvar_buffer bias vco tune startup --corner $(CROSSINGS) --samples 0 -j 4 --out build/crossings
 
 # t90 at a 4 ps and a 2 ps maximum step, same two mismatch samples at slow
 startup-step: layout
 	$(call COPY,build/copy/step)
-	sed -i 's/^tran 4p 152n 0 4p/tran 2p 152n 0 2p/' build/copy/step/benches/startup.sp
-	grep -q '^tran 2p 152n 0 2p' build/copy/step/benches/startup.sp
+	sed -i 's/^tran 4p 102n 0 4p/tran 2p 102n 0 2p/' build/copy/step/benches/startup.sp
+	grep -q '^tran 2p 102n 0 2p' build/copy/step/benches/startup.sp
 	signoff sim $(CONFIG) startup --corner slow --samples 2 --out build/step_4ps
 	$(MAKE) -C build/copy/step layout
 	cd build/copy/step && signoff sim $(CONFIG) startup --corner slow --samples 2 --out ../../step_2ps
@@ -50,13 +50,24 @@ lead-effect: layout
 	$(MAKE) -C build/copy/lead layout
 	cd build/copy/lead && signoff sim $(CONFIG) vco --corner tt --samples 0 --out ../../lead_without
 
-# the settling run at tt carried on to 2 us after en
+# the settling run at tt carried on to 2 us after en, at band codes 3 and 0
 settle-long: layout
 	$(call COPY,build/copy/long)
 	sed -i 's/^tran 4p 524n 0 4p/tran 4p 2004n 0 4p/' build/copy/long/benches/settle.sp
 	grep -q '^tran 4p 2004n 0 4p' build/copy/long/benches/settle.sp
 	$(MAKE) -C build/copy/long layout
 	cd build/copy/long && signoff sim $(CONFIG) settle --corner tt --samples 0 --out ../../settle_long
+
+# the band changes at slow held 1 us each, to show that the bench's reference 180 to 200 ns
+# after a change has settled
+band-step-long: layout
+	$(call COPY,build/copy/band)
+	sed -i -e 's/260n/1060n/g; s/260.1n/1060.1n/g; s/460n/2060n/g; s/460.1n/2060.1n/g' \
+		-e 's/660n/3060n/g; s/660.1n/3060.1n/g; s/^tran 8p 860n 0 8p/tran 8p 4060n 0 8p/' build/copy/band/benches/band_step.sp
+	grep -q '^tran 8p 4060n 0 8p' build/copy/band/benches/band_step.sp
+	$(MAKE) -C build/copy/band layout
+	cd build/copy/band && signoff sim $(CONFIG) band_step --corner slow --samples 0 --out ../../band_step_long
+	python3 benches/measure.py band_step_windows --dir build/band_step_long/spec/band_step/slow
 
 # model parameters at each corner, fitted and compared on the extracted core
 model-fit: layout

@@ -18,7 +18,7 @@ let rail = @vvbuf[dc]
 alter @vband0[pwl] = [ 0 $&rail 60n $&rail 60.1n 0 460n 0 460.1n $&rail 660n $&rail 660.1n 0 ]
 alter @vband1[pwl] = [ 0 $&rail 60n $&rail 60.1n 0 460n 0 460.1n $&rail 660n $&rail 660.1n 0 ]
 alter @vband2[pwl] = [ 0 0 60n 0 60.1n $&rail 260n $&rail 260.1n 0 460n 0 460.1n $&rail 660n $&rail 660.1n 0 ]
-tran 4p 860n 0 4p
+tran 8p 860n 0 8p
 wrdata band_step.dat en vbuf clk_p band0 band1 band2
 .endc
 .end

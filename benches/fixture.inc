@@ -19,13 +19,15 @@ vband2 band2_drive 0 pwl(0 {vbuf*floor(code/4)} 1 {vbuf*floor(code/4)})
 rband2 band2_drive band2 1k
 
 * loop filter output
+* The loop filter's and the reference's own noise are the synthesizer's, so their resistors are
+* noiseless and the datasheet gives what each line must hold.
 vvtune vtune_drive 0 {vt}
-rvtune vtune_drive vtune 10k
+rvtune vtune_drive vtune 10k noisy=0
 
 * reference current from the synthesizer, 1 Mohm output resistance
 * with cold=1 it rises with en instead of flowing from the start
 iiref vref iref pwl(0 {50u*(1-cold)} 2n {50u*(1-cold)} 2.1n 50u)
-riref vref iref 1meg
+riref vref iref 1meg noisy=0
 ciref iref 0 200f
 
 xvco vdd vbuf 0 en band0 band1 band2 vtune iref clk_p clk_n alcora_vco

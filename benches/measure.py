@@ -27,6 +27,25 @@ WINDOW_CYCLES = 40
 EARLY_WINDOW = (230e-9, 250e-9)
 LATE_WINDOW = (500e-9, 520e-9)
 STEP_FINAL = 20e-9
+# the band-step bench's reference after each change, judged by a longer record
+REFERENCE_WINDOW = (180e-9, 200e-9)
+# the clock 20 ns either side of the varactor filter's bypass opening
+BYPASS_WINDOW = 20e-9
+BYPASS_CYCLES = 35
+# phase noise: offset, the lines into the tank, their steps' least and largest movement, the
+# synthesizer's lines as (column, bench source, is a current) and the spur that sets their ripple
+OFFSET = 1e6
+NOISE_CODES = (3, 0)
+SUPPLY_CODE = 0
+LINES = ("varactor", "gate", "offnode")
+STEP_LEAST_V = 2e-3
+STEP_MOST_V = 50e-3
+SUPPLY_LINES = {"vdd": ("vdd", "vvdd", False), "vbuf": ("vbuf", "vvbuf", False),
+                "iref": ("i_ref", "istep_iref", True), "vtune": ("vtune", "vvtune", False)}
+TRANSFER_LOW = 10.0
+SUPPLY_STEP_LEAST_V = 1e-3
+SUPPLY_STEP_LEAST_A = 0.2e-6
+SPUR_DBC = -60
 
 
 class MeasureError(Exception):
@@ -445,6 +464,9 @@ def worst(stresses):
         figures[name] = pick(each[name] for each in stresses if name in each)
     figures["oxide_max_v"] = max(value for name, value in figures.items()
                                  if name.endswith("_max_v") and not name.startswith("switch_on"))
+    on = [value for name, value in figures.items() if name.startswith("switch_on") and name.endswith("_max_v")]
+    if on:
+        figures["oxide_on_max_v"] = max(on)
     return figures
 
 
@@ -484,25 +506,164 @@ def bench_tune(folder):
     return figures
 
 
-def bench_noise(folder):
+def tank_leeson(folder):
+    """Leeson figure at 1 MHz of one state's tank, from its admittance, noise and amplitude tables."""
     off = read_table(os.path.join(folder, "admittance_off.dat"))
     f0, conductance, q = resonance(column(off, "frequency"), impedance(off))
     noise = read_table(os.path.join(folder, "noise.dat"))
     current = interpolate(column(noise, "frequency"), column(noise, "in"), f0)
-    table = read_table(os.path.join(folder, "amplitude.dat"))
+    table = read_table(os.path.join(folder, "kicked_base.dat"))
     time = column(table, "time")
-    differential = [p - n for p, n in zip(column(table, "tank_p"), column(table, "tank_n"))]
-    amplitude = mean_peak(peaks(time, differential), KICK_START, time[-1])
+    amplitude = mean_peak(peaks(time, column(table, "tank_d")), KICK_START, time[-1])
     kelvin = float(os.environ.get("SIGNOFF_TEMP", "27")) + 273.15
-    estimate, factor, power = leeson(current, conductance, amplitude, q, f0, 1e6, kelvin)
-    return {
-        "pn_1mhz_dbc": estimate,
-        "noise_factor": factor,
-        "tank_q": q,
-        "tank_power_uw": power * 1e6,
-        "tank_r_ohm": 1 / conductance,
-        "amp_v": amplitude,
-    }
+    estimate, factor, power = leeson(current, conductance, amplitude, q, f0, OFFSET, kelvin)
+    return {"pn_1mhz_dbc": estimate, "noise_factor": factor, "tank_q": q,
+            "tank_power_uw": power * 1e6, "tank_r_ohm": 1 / conductance, "amp_v": amplitude}
+
+
+def kicked(table, lines):
+    """Tank frequency of a kicked run from KICK_START, and the mean of each line, given as
+    {name: column}, over the same whole cycles."""
+    time = column(table, "time")
+    rises = [t for t in crossings(time, column(table, "tank_d"), 0.0, True) if t >= KICK_START]
+    if len(rises) < TANK_CYCLES + 1:
+        raise MeasureError(f"{max(len(rises) - 1, 0)} tank cycles in a kicked run, need {TANK_CYCLES}")
+    frequency = (len(rises) - 1) / (rises[-1] - rises[0])
+    return frequency, {line: average(time, column(table, name), rises[0], rises[-1])
+                       for line, name in lines.items()}
+
+
+def solve(matrix, vector, relative=1e-9):
+    """x of matrix x = vector, by elimination with partial pivoting. A pivot at or under relative
+    times the largest entry makes the system singular."""
+    size = len(vector)
+    rows = [list(map(float, row)) + [float(value)] for row, value in zip(matrix, vector)]
+    scale = max(abs(value) for row in matrix for value in row)
+    for k in range(size):
+        pivot = max(range(k, size), key=lambda i: abs(rows[i][k]))
+        if scale == 0 or abs(rows[pivot][k]) <= relative * scale:
+            raise MeasureError("singular system")
+        rows[k], rows[pivot] = rows[pivot], rows[k]
+        for i in range(k + 1, size):
+            factor = rows[i][k] / rows[k][k]
+            rows[i] = [a - factor * b for a, b in zip(rows[i], rows[k])]
+    found = [0.0] * size
+    for k in reversed(range(size)):
+        found[k] = (rows[k][size] - sum(rows[k][j] * found[j] for j in range(k + 1, size))) / rows[k][k]
+    return found
+
+
+def sensitivities(base, steps, lines):
+    """Frequency change per volt of each line, holding the others, from a plain kicked run and one
+    run with each line stepped: {line: (frequency, {line: mean})} for the steps."""
+    f0, level = base
+    for line in lines:
+        moved = abs(steps[line][1][line] - level[line])
+        if not STEP_LEAST_V <= moved <= STEP_MOST_V:
+            raise MeasureError(f"the {line} step moved its line by {moved * 1e3:.2f} mV, "
+                               f"outside {STEP_LEAST_V * 1e3:g} to {STEP_MOST_V * 1e3:g} mV")
+    matrix = [[steps[run][1][line] - level[line] for line in lines] for run in lines]
+    vector = [steps[run][0] - f0 for run in lines]
+    try:
+        return dict(zip(lines, solve(matrix, vector)))
+    except MeasureError:
+        raise MeasureError("the line steps do not separate the lines")
+
+
+def line_share(sensitivity, density, offset=OFFSET):
+    """Phase noise in dBc/Hz at offset of a line carrying density V/rtHz there, (K v / fm)^2 / 2."""
+    ratio = (sensitivity * density / offset) ** 2 / 2
+    return 10 * math.log10(ratio) if ratio > 0 else FAIL_LOW
+
+
+def power_sum(levels):
+    return 10 * math.log10(sum(10 ** (level / 10) for level in levels))
+
+
+def density_at(folder, line, offset=OFFSET):
+    """Output noise density of a line's .noise table at offset, interpolated in log frequency."""
+    table = read_table(os.path.join(folder, f"line_{line}.dat"))
+    frequency = [math.log10(f) for f in column(table, "frequency")]
+    return interpolate(frequency, column(table, line), math.log10(offset))
+
+
+def noise_state(folder):
+    """Tank and line figures of one band code."""
+    figures = tank_leeson(folder)
+    probes = {line: f"{line}_line" for line in LINES}
+    base = kicked(read_table(os.path.join(folder, "kicked_base.dat")), probes)
+    steps = {line: kicked(read_table(os.path.join(folder, f"kicked_{line}.dat")), probes) for line in LINES}
+    shares = []
+    found = sensitivities(base, steps, LINES)
+    for line, sensitivity in found.items():
+        density = density_at(folder, line)
+        share = line_share(sensitivity, density)
+        figures[f"{line}_nv"] = density * 1e9
+        figures[f"{line}_mhz_v"] = sensitivity * 1e-6
+        figures[f"{line}_dbc"] = share
+        shares.append(share)
+    figures["lines_dbc"] = power_sum(shares)
+    figures["total_dbc"] = power_sum([figures["pn_1mhz_dbc"], figures["lines_dbc"]])
+    figures["clk_ghz"] = base[0] * 1e-9
+    return figures, found
+
+
+def transfer(table, lines, frequency):
+    """Complex response of each line per unit of the driven source at frequency, from an .ac table
+    with columns LINE_re and LINE_im."""
+    axis = [math.log10(f) for f in column(table, "frequency")]
+    at = math.log10(frequency)
+    return {line: complex(interpolate(axis, column(table, f"{line}_re"), at),
+                          interpolate(axis, column(table, f"{line}_im"), at)) for line in lines}
+
+
+def supply_requirements(folder, total_dbc, tank_lines, offset=OFFSET):
+    """Sensitivity of the frequency to each of the synthesizer's lines, stepped one at a time, at
+    dc and at offset, the ripple that gives a -60 dBc spur at offset, and the noise density whose
+    share stays 6 dB under total_dbc.
+
+    A step moves the frequency directly and through the lines of the tank, whose sensitivities
+    are tank_lines. The part through them is their transfer from the source at 10 Hz, so the rest
+    is direct, and at offset the lines pass on their transfer there instead.
+    """
+    columns = {line: name for line, (name, _, _) in SUPPLY_LINES.items()}
+    f0, level = kicked(read_table(os.path.join(folder, "supply_base.dat")), columns)
+    allowed = 10 ** ((total_dbc - 6) / 10)
+    figures = {}
+    for line, (_, source, current) in SUPPLY_LINES.items():
+        frequency, moved = kicked(read_table(os.path.join(folder, f"supply_{line}.dat")), columns)
+        step = moved[line] - level[line]
+        if abs(step) < (SUPPLY_STEP_LEAST_A if current else SUPPLY_STEP_LEAST_V):
+            raise MeasureError(f"the {line} step moved it by {step:.3g}")
+        sensitivity = (frequency - f0) / step
+        table = read_table(os.path.join(folder, f"transfer_{source}.dat"))
+        slow, fast = transfer(table, LINES, TRANSFER_LOW), transfer(table, LINES, offset)
+        direct = sensitivity - sum(tank_lines[name] * slow[name].real for name in LINES)
+        at_offset = abs(direct + sum(tank_lines[name] * fast[name] for name in LINES))
+        ripple = 2 * offset * 10 ** (SPUR_DBC / 20) / at_offset
+        noise = offset * math.sqrt(2 * allowed) / at_offset
+        if current:
+            figures.update({f"{line}_mhz_ua": sensitivity * 1e-12, f"{line}_offset_mhz_ua": at_offset * 1e-12,
+                            f"{line}_ripple_na": ripple * 1e9, f"{line}_noise_pa": noise * 1e12})
+        else:
+            figures.update({f"{line}_mhz_v": sensitivity * 1e-6, f"{line}_offset_mhz_v": at_offset * 1e-6,
+                            f"{line}_ripple_uv": ripple * 1e6, f"{line}_noise_nv": noise * 1e9})
+    return figures
+
+
+def bench_noise(folder):
+    """Both states, the worst total, and the synthesizer's requirements at SUPPLY_CODE against its total."""
+    states, found = {}, {}
+    for code in NOISE_CODES:
+        states[code], found[code] = noise_state(os.path.join(folder, f"code{code}"))
+    figures = {"pn_1mhz_dbc": states[3]["pn_1mhz_dbc"]}
+    for code, state in states.items():
+        figures.update({f"{name}_code{code}": value for name, value in state.items()})
+    figures["pn_total_1mhz_dbc"] = max(state["total_dbc"] for state in states.values())
+    figures["pn_lines_1mhz_dbc"] = max(state["lines_dbc"] for state in states.values())
+    figures.update(supply_requirements(os.path.join(folder, "supply"), states[SUPPLY_CODE]["total_dbc"],
+                                       found[SUPPLY_CODE]))
+    return figures
 
 
 def bench_bias(folder):
@@ -551,10 +712,20 @@ def phase_margin(frequency, gain):
     raise MeasureError("the loop gain never falls through one")
 
 
-def bench_buffer(folder):
+def loop_figures(folder):
+    """Phase margin, unity-gain frequency and dc gain of a loop.dat table."""
     loop = read_table(os.path.join(folder, "loop.dat"))
     gain = [complex(r, i) for r, i in zip(column(loop, "gain_re"), column(loop, "gain_im"))]
     margin, unity = phase_margin(column(loop, "frequency"), gain)
+    return {"loop_pm_deg": margin, "loop_ugf_mhz": unity * 1e-6, "loop_dc_db": 20 * math.log10(abs(gain[0]))}
+
+
+def bench_vvar_buffer(folder):
+    return loop_figures(folder)
+
+
+def bench_buffer(folder):
+    loop = loop_figures(folder)
     table = read_table(os.path.join(folder, "buffer.dat"))
     time = column(table, "time")
     vbuf = mean(column(table, "vbuf"))
@@ -563,9 +734,7 @@ def bench_buffer(folder):
     settle = settling(time, column(table, "gate1"), t_enable, 1 / frequency, 0.02 * vbuf)
     return {
         "settle_ns": settle * 1e9,
-        "loop_pm_deg": margin,
-        "loop_ugf_mhz": unity * 1e-6,
-        "loop_dc_db": 20 * math.log10(abs(gain[0])),
+        **loop,
         "duty_pct": duty,
         "power_uw": average(time, column(table, "power"), first, last) * 1e6,
         "disabled_out_mv": max(window(time, column(table, "out"), 0.0, t_enable)) * 1e3,
@@ -640,7 +809,8 @@ def disabled_currents(time, table, t_enable):
 
 def bench_settle_cold(folder):
     """Clock and tank frequency after en in windows near 250 ns and at least 250 ns later, the
-    time from en to 0.05% of the later one, and the disabled currents."""
+    time from en to 0.05% of the later one, the opening of the varactor filter's bypass with the
+    clock's step across it, and the disabled currents."""
     table = read_table(os.path.join(folder, "settle.dat"))
     time = column(table, "time")
     vbuf = mean(column(table, "vbuf"))
@@ -653,9 +823,16 @@ def bench_settle_cold(folder):
     late = frequency_between(clock_rises, t_enable + LATE_WINDOW[0], t_enable + LATE_WINDOW[1])
     tank = frequency_between(tank_rises, t_enable + LATE_WINDOW[0], t_enable + LATE_WINDOW[1])
     end = frequency_between(clock_rises, time[-1] - (LATE_WINDOW[1] - LATE_WINDOW[0]), time[-1])
+    opening = [t for t in crossings(time, column(table, "bypass"), vbuf / 2, False) if t > t_enable]
+    if not opening:
+        raise MeasureError("the varactor filter's bypass never opens")
+    before = frequency_between(clock_rises, opening[0] - BYPASS_WINDOW, opening[0], BYPASS_CYCLES)
+    after = frequency_between(clock_rises, opening[0], opening[0] + BYPASS_WINDOW, BYPASS_CYCLES)
     figures = {
         "settle_err_pct": 100 * abs(early / late - 1),
         "settle_ns": settled_after(clock_rises, late, t_enable, time[-1]) * 1e9,
+        "bypass_open_ns": (opening[0] - t_enable) * 1e9,
+        "bypass_step_pct": 100 * abs(after / before - 1),
         "clk_early_ghz": early * 1e-9,
         "clk_late_ghz": late * 1e-9,
         "tank_late_ghz": tank * 1e-9,
@@ -681,30 +858,56 @@ def bench_settle(folder):
     return figures
 
 
+# errors, waits and currents of the settling benches, whose worst over the codes is the largest
+SETTLE_WORST = ("settle_err_pct", "settle_ns", "kick_err_pct", "kick_tank_err_pct", "i_vdd_off_ua", "i_vbuf_off_ua",
+                "bypass_step_pct")
+
+
+def worst_of_codes(by_code):
+    """Each code's figures with a _codeN suffix, then the largest over the codes of each figure
+    named in SETTLE_WORST that every code gives."""
+    if not by_code:
+        raise MeasureError("no code was measured")
+    figures = {}
+    for code, found in by_code.items():
+        figures.update({f"{name}_code{code}": value for name, value in found.items()})
+    for name in SETTLE_WORST:
+        if all(name in found for found in by_code.values()):
+            figures[name] = max(found[name] for found in by_code.values())
+    return figures
+
+
 def band_code(levels, vbuf):
     return sum(1 << bit for bit, level in enumerate(levels) if level > vbuf / 2)
 
 
-def bench_band_step(folder):
-    """Time from each band change to 0.05% of the frequency over the last 20 ns before the next."""
-    table = read_table(os.path.join(folder, "band_step.dat"))
+def band_changes(table):
+    """Times of the band code's changes, each edge group taken once, with the clock's rising edges."""
     time = column(table, "time")
     vbuf = mean(column(table, "vbuf"))
     bits = [column(table, f"band{bit}") for bit in range(3)]
-    changes = sorted({t for values in bits for rising in (True, False)
-                      for t in crossings(time, values, vbuf / 2, rising)})
+    edges = sorted({t for values in bits for rising in (True, False)
+                    for t in crossings(time, values, vbuf / 2, rising)})
     steps = []
-    for t in changes:
+    for t in edges:
         if not steps or t - steps[-1] > 1e-9:
             steps.append(t)
     if not steps:
         raise MeasureError("the band code never changes")
     rises = crossings(time, column(table, "clk_p"), vbuf / 2, True)
-    figures = {}
-    ends = steps[1:] + [time[-1]]
-    for start, stop in zip(steps, ends):
+    spans = []
+    for start, stop in zip(steps, steps[1:] + [time[-1]]):
         before = band_code([interpolate(time, values, start - 1e-9) for values in bits], vbuf)
         after = band_code([interpolate(time, values, stop - 1e-9) for values in bits], vbuf)
+        spans.append((start, stop, before, after))
+    return spans, rises
+
+
+def bench_band_step(folder):
+    """Time from each band change to 0.05% of the frequency over the last 20 ns before the next."""
+    spans, rises = band_changes(read_table(os.path.join(folder, "band_step.dat")))
+    figures = {}
+    for start, stop, before, after in spans:
         final = frequency_between(rises, stop - STEP_FINAL, stop)
         figures[f"step_{before}_{after}_ns"] = settled_after(rises, final, start, stop) * 1e9
         figures[f"f_code{after}_ghz"] = final * 1e-9
@@ -712,19 +915,36 @@ def bench_band_step(folder):
     return figures
 
 
+def bench_band_step_windows(folder):
+    """How far the clock 180 to 200 ns after each band change lies from the clock over the last
+    20 ns before the next change, for a record whose changes are far apart."""
+    spans, rises = band_changes(read_table(os.path.join(folder, "band_step.dat")))
+    figures = {}
+    for start, stop, before, after in spans:
+        if stop - start < 2 * REFERENCE_WINDOW[1]:
+            raise MeasureError("band changes too close together to judge the reference window")
+        early = frequency_between(rises, start + REFERENCE_WINDOW[0], start + REFERENCE_WINDOW[1])
+        final = frequency_between(rises, stop - STEP_FINAL, stop)
+        figures[f"reference_{before}_{after}_pct"] = 100 * (early / final - 1)
+    figures["reference_err_max_pct"] = max(abs(value) for value in figures.values())
+    return figures
+
+
 FAILING = {
     "core": {"f_ghz": 0.0},
     "vco": {"clk_ghz": 0.0, "duty_pct": 0.0, "power_mw": FAIL_HIGH},
     "startup": {"t90_ns": FAIL_HIGH},
-    "noise": {"pn_1mhz_dbc": FAIL_HIGH},
+    "noise": {"pn_1mhz_dbc": FAIL_HIGH, "pn_total_1mhz_dbc": FAIL_HIGH},
     "sweep": {"kvco_min_mhz_v": FAIL_LOW},
     "bank": {"carry_step_ratio": FAIL_LOW},
     "settle": {"settle_err_pct": FAIL_HIGH, "kick_err_pct": FAIL_HIGH, "kick_tank_err_pct": FAIL_HIGH,
                "i_vdd_off_ua": FAIL_HIGH, "i_vbuf_off_ua": FAIL_HIGH},
     "settle_cold": {"settle_err_pct": FAIL_HIGH, "i_vdd_off_ua": FAIL_HIGH, "i_vbuf_off_ua": FAIL_HIGH},
     "band_step": {"step_max_ns": FAIL_HIGH},
+    "band_step_windows": {"reference_err_max_pct": FAIL_HIGH},
     "bias": {"loop_gain": 0.0},
     "buffer": {"settle_ns": FAIL_HIGH, "loop_pm_deg": FAIL_LOW, "duty_pct": 0.0},
+    "vvar_buffer": {"loop_pm_deg": FAIL_LOW},
     "xfmr": {"q_primary": 0.0, "q_secondary": 0.0, "ratio_sp": 0.0},
     "tune": {"f_low_ghz": FAIL_HIGH, "f_high_ghz": 0.0, "overlap_min_mhz": FAIL_LOW,
              "amp_min_v": 0.0, "vs_min_v": FAIL_LOW, "loop_gain_min": 0.0,
@@ -732,8 +952,9 @@ FAILING = {
 }
 BENCHES = {"core": bench_core, "vco": bench_vco, "startup": bench_startup, "tune": bench_tune, "noise": bench_noise,
            "sweep": bench_sweep, "bias": bench_bias,
-           "buffer": bench_buffer, "xfmr": bench_xfmr, "bank": bench_bank,
-           "settle": bench_settle, "settle_cold": bench_settle_cold, "band_step": bench_band_step}
+           "buffer": bench_buffer, "vvar_buffer": bench_vvar_buffer, "xfmr": bench_xfmr, "bank": bench_bank,
+           "settle": bench_settle, "settle_cold": bench_settle_cold, "band_step": bench_band_step,
+           "band_step_windows": bench_band_step_windows}
 
 
 def main(argv):

@@ -194,31 +194,13 @@ def frequency(parameters, code, vtune, vdd):
 
 # fitting
 
-def solve(matrix, vector):
-    """Gaussian elimination with partial pivoting."""
-    size = len(vector)
-    rows = [list(row) + [value] for row, value in zip(matrix, vector)]
-    for k in range(size):
-        pivot = max(range(k, size), key=lambda i: abs(rows[i][k]))
-        if abs(rows[pivot][k]) < 1e-300:
-            raise MeasureError("singular fit")
-        rows[k], rows[pivot] = rows[pivot], rows[k]
-        for i in range(k + 1, size):
-            factor = rows[i][k] / rows[k][k]
-            rows[i] = [a - factor * b for a, b in zip(rows[i], rows[k])]
-    solution = [0.0] * size
-    for k in reversed(range(size)):
-        solution[k] = (rows[k][size] - sum(rows[k][j] * solution[j] for j in range(k + 1, size))) / rows[k][k]
-    return solution
-
-
 def least_squares(basis, targets, weights):
     """Coefficients minimising sum(w (basis . c - target)^2)."""
     width = len(basis[0])
     normal = [[sum(w * row[i] * row[j] for row, w in zip(basis, weights)) for j in range(width)]
               for i in range(width)]
     right = [sum(w * row[i] * t for row, t, w in zip(basis, targets, weights)) for i in range(width)]
-    return solve(normal, right)
+    return measure.solve(normal, right, relative=0.0)
 
 
 def tank_capacitance(inductance, frequency_hz):

@@ -11,13 +11,16 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 option numdgt=9
-save en vbuf clk_p xvco.tank_p xvco.tank_n vvdd#branch vvbuf#branch
+save en vbuf clk_p xvco.tank_p xvco.tank_n xvco.xtank_bias.settling vvdd#branch vvbuf#branch
 
-* from en, 520 ns
-tran 4p 524n 0 4p
+* from en, 520 ns, at an 8 ps step
+* The step moves the clock by about 0.1% but its settling by under 2 ns, and this bench
+* compares the clock only with itself.
+tran 8p 524n 0 8p
 let tank_d = v(xvco.tank_p)-v(xvco.tank_n)
 let i_vdd = -i(vvdd)
 let i_vbuf = -i(vvbuf)
-wrdata settle.dat en vbuf clk_p tank_d i_vdd i_vbuf
+let bypass = v(xvco.xtank_bias.settling)
+wrdata settle.dat en vbuf clk_p tank_d i_vdd i_vbuf bypass
 .endc
 .end

@@ -3,8 +3,24 @@
 import concurrent.futures
 import os
 import subprocess
+import sys
 
 from measure import MeasureError
+
+CELLS = "$PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
+
+
+def corner_deck(template, header, netlist, root, code):
+    """A bench deck with the kit's cells replaced by the corner's header and netlist, at the code."""
+    if template.count(f".include {CELLS}") != 1 or template.count(".param code=") != 1:
+        raise MeasureError("a deck no longer has the lines that its command bench replaces")
+    text = template.replace(f".include {CELLS}", f".include {header}\n.include {netlist}")
+    start = text.index(".param code=") + len(".param code=")
+    end = start
+    while end < len(text) and not text[end].isspace():
+        end += 1
+    text = text[:start] + str(code) + text[end:]
+    return text.replace("$ROOT", root)
 
 
 def ngspice(folder, deck):
@@ -23,3 +39,18 @@ def run_all(tasks, jobs):
     with concurrent.futures.ThreadPoolExecutor(jobs) as pool:
         for done in [pool.submit(ngspice, where, deck) for where, deck in tasks]:
             done.result()
+
+
+def command_main(name, bench, failing):
+    """Run bench(folder, header, netlist, root) in signoff's run folder and print its figures, or
+    the failing figures and a non-zero status when it cannot measure."""
+    try:
+        folder = os.environ["SIGNOFF_DIR"]
+        header, netlist = os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"]
+        figures, status = bench(folder, header, netlist, os.getcwd()), 0
+    except (KeyError, MeasureError) as error:
+        print(f"{name}: {type(error).__name__}: {error}", file=sys.stderr)
+        figures, status = dict(failing), 1
+    for figure, value in figures.items():
+        print(f"{figure} = {value:.6g}")
+    return status

@@ -12,7 +12,7 @@ set wr_singlescale
 set wr_vecnames
 option numdgt=9
 save en vbuf xvco.tank_p xvco.tank_n
-tran 4p 152n 0 4p
+tran 4p 102n 0 4p
 let tank_p = v(xvco.tank_p)
 let tank_n = v(xvco.tank_n)
 wrdata startup.dat en vbuf tank_p tank_n

@@ -35,16 +35,7 @@ def bench(folder, header, netlist, root):
 
 
 def main():
-    try:
-        folder = os.environ["SIGNOFF_DIR"]
-        header, netlist = os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"]
-        figures, status = bench(folder, header, netlist, os.getcwd()), 0
-    except (KeyError, measure.MeasureError) as error:
-        print(f"tune: {type(error).__name__}: {error}", file=sys.stderr)
-        figures, status = dict(measure.FAILING["tune"]), 1
-    for name, value in figures.items():
-        print(f"{name} = {value:.6g}")
-    return status
+    return spice_run.command_main("tune", bench, measure.FAILING["tune"])
 
 
 if __name__ == "__main__":

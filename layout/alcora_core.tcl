@@ -357,7 +357,7 @@ for {set k 0} {$k < $bank_rows} {incr k} {
         hwire m1 [expr {$bottom + 2.5}] $inner $bias 0.3
         stack via1 via2 $bias [expr {$bottom + 2.5}]
         hwire m2 $bar_y $strip [expr {$sign * $switch_nf / 2.0 * $switch_pitch}]
-        if {$k == 0 || $k == 3} { pin unit${k}_$end m2 [expr {$sign * 2.0}] $bar_y }
+        pin unit${k}_$end m2 [expr {$sign * 2.0}] $bar_y
     }
 
     # switch: the strips alternate a and b from the left edge, so with an odd finger count

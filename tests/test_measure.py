@@ -525,13 +525,15 @@ def test_phase_margin_needs_a_crossing():
 def test_worst_stress_in_either_order():
     first = {"pair_vgs_max_v": 1.2, "switch_off_vgd_max_v": 1.5, "switch_on_vgs_max_v": 1.9,
              "switch_node_min_v": 0.1}
-    second = {"pair_vgs_max_v": 1.6, "switch_off_vgd_max_v": 1.1, "switch_node_min_v": -0.1}
+    second = {"pair_vgs_max_v": 1.6, "switch_off_vgd_max_v": 1.1, "switch_on_vgd_max_v": 2.02,
+              "switch_node_min_v": -0.1}
     for order in ([first, second], [second, first]):
         figures = measure.worst(order)
         assert figures["pair_vgs_max_v"] == 1.6
         assert figures["switch_off_vgd_max_v"] == 1.5
         assert figures["switch_node_min_v"] == -0.1
         assert figures["oxide_max_v"] == 1.6
+        assert figures["oxide_on_max_v"] == 2.02
 
 
 # transformer
@@ -714,16 +716,24 @@ def test_settled_after_sees_a_deficit_as_well_as_an_excess():
     assert measure.settled_after(rises, 2.44e9, 2e-9, 202e-9) == pytest.approx(59.9e-9 + 4e-9, abs=5e-9)
 
 
-def write_settle(folder, excess, tau, leak_vdd=0.4e-6, leak_vbuf=0.7e-6, stop=524e-9, kicked=None):
-    phase = settling_phase(2.44e9, 2e-9, excess, tau)
+def write_settle(folder, excess, tau, leak_vdd=0.4e-6, leak_vbuf=0.7e-6, stop=524e-9, kicked=None,
+                 opening=240e-9, step=0.0):
+    """A settling record from en at 2 ns, whose clock moves by step (a fraction) where the varactor
+    filter's bypass opens; opening None leaves the bypass closed."""
+    settling = settling_phase(2.44e9, 2e-9, excess, tau)
+
+    def phase(t):
+        return settling(t) + (2.44e9 * step * (t - opening) if opening is not None and t > opening else 0.0)
     time = [k * 10e-12 for k in range(int(round(stop / 10e-12)) + 1)]
     en = [VBUF if t > 2e-9 else 0.0 for t in time]
     clk = [clock_of(phase)(t) for t in time]
     tank = [math.sin(2 * math.pi * phase(t)) for t in time]
     i_vdd = [leak_vdd if t < 2e-9 else 3e-3 for t in time]
     i_vbuf = [leak_vbuf if t < 2e-9 else 1e-3 for t in time]
-    write_table(os.path.join(folder, "settle.dat"), ["time", "en", "vbuf", "clk_p", "tank_d", "i_vdd", "i_vbuf"],
-                [time, en, [VBUF] * len(time), clk, tank, i_vdd, i_vbuf])
+    bypass = [0.0 if opening is not None and t > opening else VBUF for t in time]
+    write_table(os.path.join(folder, "settle.dat"),
+                ["time", "en", "vbuf", "clk_p", "tank_d", "i_vdd", "i_vbuf", "bypass"],
+                [time, en, [VBUF] * len(time), clk, tank, i_vdd, i_vbuf, bypass])
     if kicked is not None:
         time = [k * 4e-12 for k in range(int(round(58e-9 / 4e-12)) + 1)]
         clk = [VBUF / 2 * (1 + math.sin(2 * math.pi * kicked * t)) for t in time]
@@ -744,6 +754,22 @@ def test_settle_of_a_known_tail(tmp_path):
     assert figures["kick_tank_err_pct"] == pytest.approx(0.03, abs=0.001)
     assert figures["i_vdd_off_ua"] == pytest.approx(0.4, rel=1e-3)
     assert figures["i_vbuf_off_ua"] == pytest.approx(0.7, rel=1e-3)
+    # the tail itself moves the clock by about 0.006% between the windows either side of 240 ns
+    assert figures["bypass_step_pct"] < 0.01
+
+
+@pytest.mark.parametrize("step", (1e-3, -1e-3))
+def test_settle_sees_the_step_where_the_bypass_opens(tmp_path, step):
+    write_settle(tmp_path, 0.0, 60e-9, opening=300e-9, step=step)
+    figures = measure.bench_settle_cold(tmp_path)
+    assert figures["bypass_open_ns"] == pytest.approx(298, abs=0.1)
+    assert figures["bypass_step_pct"] == pytest.approx(0.1, abs=0.002)
+
+
+def test_settle_fails_if_the_bypass_never_opens(tmp_path):
+    write_settle(tmp_path, 0.01, 60e-9, opening=None)
+    with pytest.raises(measure.MeasureError):
+        measure.bench_settle_cold(tmp_path)
 
 
 def test_settle_sees_a_tail_below_as_well_as_above(tmp_path):
@@ -775,9 +801,25 @@ def test_settle_fails_on_a_garbled_table(tmp_path):
         measure.bench_settle_cold(tmp_path)
 
 
-def write_band_step(folder, steps):
+def test_worst_of_codes_in_either_order():
+    three = {"settle_ns": 120.0, "kick_err_pct": 0.004, "clk_late_ghz": 2.45}
+    zero = {"settle_ns": 135.0, "kick_err_pct": 0.002, "clk_late_ghz": 2.62}
+    for by_code in ({3: three, 0: zero}, {0: zero, 3: three}):
+        figures = measure.worst_of_codes(by_code)
+        assert figures["settle_ns"] == 135.0
+        assert figures["kick_err_pct"] == 0.004
+        assert figures["settle_ns_code3"] == 120.0 and figures["clk_late_ghz_code0"] == 2.62
+        assert "clk_late_ghz" not in figures
+
+
+def test_worst_of_codes_needs_a_code():
+    with pytest.raises(measure.MeasureError):
+        measure.worst_of_codes({})
+
+
+def write_band_step(folder, steps, tail=200e-9):
     """steps: (time, code, excess, tau) from the start; the frequency is 2.5 GHz less 20 MHz a code."""
-    stop = steps[-1][0] + 200e-9
+    stop = steps[-1][0] + tail
     time = [k * 10e-12 for k in range(int(round(stop / 10e-12)) + 1)]
     phase, total, last = [], 0.0, 0.0
     for t in time:
@@ -811,6 +853,28 @@ def test_band_step_fails_when_the_code_never_changes(tmp_path):
     write_band_step(tmp_path, [(0.0, 3, 0.0, 1e-9), (10e-9, 3, 0.0, 1e-9)])
     with pytest.raises(measure.MeasureError):
         measure.bench_band_step(tmp_path)
+
+
+def test_band_step_reference_windows_in_either_order(tmp_path):
+    # -0.1% with 100 ns leaves -0.0150% from 180 to 200 ns and -0.0003% at the end of 600 ns;
+    # +0.2% with 50 ns leaves +0.0045% and nothing
+    def left(excess, tau, start, stop):
+        return excess * tau / (stop - start) * (math.exp(-start / tau) - math.exp(-stop / tau))
+
+    slow, fast = (4, -0.001, 100e-9), (0, 0.002, 50e-9)
+    for first, second in ((slow, fast), (fast, slow)):
+        write_band_step(tmp_path, [(0.0, 3, 0.0, 1e-9), (60e-9,) + first, (660e-9,) + second], tail=600e-9)
+        figures = measure.bench_band_step_windows(tmp_path)
+        _, excess, tau = first
+        expected = 100 * (left(excess, tau, 180e-9, 200e-9) - left(excess, tau, 580e-9, 600e-9))
+        assert figures[f"reference_3_{first[0]}_pct"] == pytest.approx(expected, abs=0.0005)
+        assert figures["reference_err_max_pct"] == pytest.approx(0.0147, abs=0.0005)
+
+
+def test_band_step_reference_needs_changes_far_apart(tmp_path):
+    write_band_step(tmp_path, [(0.0, 3, 0.0, 1e-9), (60e-9, 4, 0.005, 10e-9), (260e-9, 0, 0.005, 30e-9)])
+    with pytest.raises(measure.MeasureError):
+        measure.bench_band_step_windows(tmp_path)
 
 
 # bank direction
