@@ -661,6 +661,7 @@ def bench_noise(folder):
         figures.update({f"{name}_code{code}": value for name, value in state.items()})
     figures["pn_total_1mhz_dbc"] = max(state["total_dbc"] for state in states.values())
     figures["pn_lines_1mhz_dbc"] = max(state["lines_dbc"] for state in states.values())
+    figures["lines_under_tank_db"] = min(state["pn_1mhz_dbc"] - state["lines_dbc"] for state in states.values())
     figures.update(supply_requirements(os.path.join(folder, "supply"), states[SUPPLY_CODE]["total_dbc"],
                                        found[SUPPLY_CODE]))
     return figures

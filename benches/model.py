@@ -136,7 +136,7 @@ STARTUP = """
 * start-up from en at 2 ns
 alterparam enabled = 0
 reset
-tran 4p 152n 0 4p
+tran 4p 102n 0 4p
 let tank_p = v(xvco.tank_p)
 let tank_n = v(xvco.tank_n)
 wrdata startup.dat en vbuf tank_p tank_n

@@ -285,6 +285,8 @@ def test_noise_bench_takes_the_worse_state(bench_folder, tmp_path, worse, better
     assert figures[f"total_dbc_code{worse}"] > figures[f"total_dbc_code{better}"] + 3
     assert figures["pn_total_1mhz_dbc"] == figures[f"total_dbc_code{worse}"]
     assert figures["pn_lines_1mhz_dbc"] == figures[f"lines_dbc_code{worse}"]
+    assert figures["lines_under_tank_db"] == pytest.approx(
+        figures[f"pn_1mhz_dbc_code{worse}"] - figures[f"lines_dbc_code{worse}"], abs=1e-9)
     assert figures["pn_1mhz_dbc"] == figures["pn_1mhz_dbc_code3"]
     assert figures["clk_ghz_code0"] == pytest.approx(2.44, rel=1e-6)
 
