@@ -1,9 +1,9 @@
 CONFIG := signoff/alcora.toml
 PDK_ROOT ?= /opt/pdk
-BENCHES := xfmr buffer vvar_buffer bias vco tune startup noise sweep bank settle settle_cold band_step
+BENCHES := xfmr buffer vvar_buffer bias vco tune startup noise bank settle settle_cold band_step
 COPY = rm -rf $(1) && mkdir -p $(1) && git ls-files | tar -cT - | tar -xC $(1)
 
-.PHONY: test typical signoff sweep startup-step lead-effect crossings layout layout-png model-fit model-sweep plots settle-long band-step-long
+.PHONY: test typical signoff sweep startup-step settle-step lead-effect crossings layout layout-png model-fit model-sweep plots settle-long band-step-long
 
 # what the tests and plots import goes into a virtual environment under build/, because a
 # distribution's own python3 refuses pip installs into it
@@ -25,7 +25,7 @@ typical: layout
 
 # code 3 over vtune 0.1 to 1.1 V at each corner
 sweep: layout
-	signoff sim $(CONFIG) sweep --corner tt,slow,fast --out build/sweep
+	signoff sim benches/studies.toml sweep --corner tt,slow,fast --out build/sweep
 
 # each block's shortest bench at the crossings of process, supply, temperature and passives
 CROSSINGS := fast_hot_low,fast_cold_high,slow_hot,slow_passives_low,fast_passives_high
@@ -41,6 +41,15 @@ startup-step: layout
 	$(MAKE) -C build/copy/step layout
 	cd build/copy/step && signoff sim $(CONFIG) startup --corner slow --samples 2 --out ../../step_2ps
 
+# the settling bench at its 8 ps step and at 4 ps, at slow and fast
+settle-step: layout
+	$(call COPY,build/copy/settle_step)
+	sed -i 's/^tran 8p \(524\|58\)n 0 8p/tran 4p \1n 0 4p/' build/copy/settle_step/benches/settle.sp
+	test $$(grep -c '^tran 4p' build/copy/settle_step/benches/settle.sp) -eq 2
+	signoff sim $(CONFIG) settle --corner slow,fast --samples 0 -j 2 --out build/settle_8ps
+	$(MAKE) -C build/copy/settle_step layout
+	cd build/copy/settle_step && signoff sim $(CONFIG) settle --corner slow,fast --samples 0 -j 2 --out ../../settle_4ps
+
 # clock at tt with the transformer's leads and with them shorted
 lead-effect: layout
 	$(call COPY,build/copy/lead)
@@ -53,8 +62,8 @@ lead-effect: layout
 # the settling run at tt carried on to 2 us after en, at band codes 3 and 0
 settle-long: layout
 	$(call COPY,build/copy/long)
-	sed -i 's/^tran 4p 524n 0 4p/tran 4p 2004n 0 4p/' build/copy/long/benches/settle.sp
-	grep -q '^tran 4p 2004n 0 4p' build/copy/long/benches/settle.sp
+	sed -i 's/^tran 8p 524n 0 8p/tran 8p 2004n 0 8p/' build/copy/long/benches/settle.sp
+	grep -q '^tran 8p 2004n 0 8p' build/copy/long/benches/settle.sp
 	$(MAKE) -C build/copy/long layout
 	cd build/copy/long && signoff sim $(CONFIG) settle --corner tt --samples 0 --out ../../settle_long
 

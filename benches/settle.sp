@@ -13,8 +13,10 @@ set wr_vecnames
 option numdgt=9
 save en vbuf clk_p xvco.tank_p xvco.tank_n xvco.xtank_bias.settling vvdd#branch vvbuf#branch
 
-* from en, 520 ns
-tran 4p 524n 0 4p
+* from en, 520 ns, and the kicked run below, at an 8 ps step
+* The step lowers the clock by about 0.1% against a 4 ps step, alike in both runs, and moves
+* their difference and the settling by under 0.003% and 1 ns (make settle-step).
+tran 8p 524n 0 8p
 let tank_d = v(xvco.tank_p)-v(xvco.tank_n)
 let i_vdd = -i(vvdd)
 let i_vbuf = -i(vvbuf)
@@ -26,7 +28,7 @@ destroy all
 alterparam enabled = 1
 alterparam seed_ua = 36000
 reset
-tran 4p 58n 0 4p
+tran 8p 58n 0 8p
 let tank_d = v(xvco.tank_p)-v(xvco.tank_n)
 wrdata kicked.dat en vbuf clk_p tank_d
 .endc
