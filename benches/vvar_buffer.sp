@@ -38,12 +38,14 @@ save out fb in
 
 * offset of the closed loop at dc
 let offset_mv = 1e3
+reset
 op
 let offset_mv = (v(out)-v(in))*1e3
 echo "offset_mv = $&offset_mv"
 destroy all
 
 * loop gain
+reset
 ac dec 50 1k 10g
 let gain = -v(out)/v(fb)
 let gain_re = real(gain)

@@ -198,3 +198,91 @@ places wrongly, and a third term on its slope made slow worse (2.03). Its capaci
 hardly depends on the code, so the model now takes it straight between four knots in Vtune
 (0.05, 0.55, 0.65 and 1.15 V), fitted from runs at both supply ends, and the error came to 0.37
 at slow and 0.54 at fast (``signoff sim ... model``).
+
+Varactor gate bias as noisy as the tank
+---------------------------------------
+
+The ``noise`` bench with every line into the tank counted gave -105.1 dBc/Hz at code 3 and
+-103.5 dBc/Hz at code 0 at tt (extracted), against -120.7 dBc/Hz for the tank alone. The
+varactor control carried 98.7 nV/rtHz at 1 MHz, because the 1:32 mirror multiplied the current
+noise of the 4.8 uA copy and of the mirror's input into the diodes' 1/32 impedance, and its
+frequency sensitivity is -78 MHz/V at code 3 and -94 MHz/V at code 0. The copy is now four
+devices into four mirror inputs, so the multiplication is about 6, and the varactor gate bias
+is filtered and buffered, as the entries below describe.
+
+Filter bypass too weak near 1 V
+-------------------------------
+
+The first filter was 2 Mohm of res_high_po and 5 pF between the diodes and vvar, bypassed after
+en by a 1 um nfet and a 2 um pfet. At the timer's trip (157 ns at tt, 183 ns at slow, code 0)
+vvar stood at 0.92 V and 0.76 V against 1.05 V and 1.09 V on the diodes, so the clock settled
+1% away from the kicked runs' clock. Near 1.1 V the nfet has little overdrive and the pfet's
+threshold rises with its well on vbuf, and 5 pF takes about 50 ns of the diodes' 113 uA. The
+bypass is now an lvt pfet in a well of its own on the diode node, with a half-size dummy driven
+the other way against the charge that it leaves as it opens.
+
+Swing charge taken from the filter
+----------------------------------
+
+With vvar on the filter's 2 pF, kicked runs read the clock 0.028% to 0.05% above the settled
+clock after en (``settle`` bench at codes 3 and 0, tt, slow and fast), against the 0.02% of rows
+``kicked_clock`` and ``kicked_tank``. The varactor gates take about 12 fC when the swing
+starts. After en the diodes supply it while the bypass is closed, but a kicked run starts with
+the filter settled and takes it from the 2 pF, about 6 mV. A buffer now drives vvar from the
+filter's node, so the filter supplies nothing.
+
+Gate current across the filter
+------------------------------
+
+At fast, 70 C, the two varactor gates draw about 30 nA each in oscillation (145 uV averaged
+across each 5 kohm gate resistor over whole cycles of a kicked run). Through a filter of some
+megohms this is tens of millivolts, and a 2 us run with the filter in place showed vvar still
+moving by 12 mV. The buffer supplies this current as well.
+
+Filter resistor with its own charge
+-----------------------------------
+
+The filter resistor was next a chain of ten long lvt pfets with their gates at vss. After the
+bypass opened, the quiet node went on charging the chain's own channel capacitance, about 70 fF
+a device, for microseconds. At fast the clock drifted by 0.05% from 180 to 500 ns after en, so
+the kicked runs read 0.045% to 0.05% apart and the wait at code 0 came to 210 ns. One lvt pfet
+held off, with its gate and well on the diode node, now forms a resistor of gigaohms at the
+millivolts it sees, with no channel to charge.
+
+Wider copy moved vvar
+---------------------
+
+The first faster copy was a single 3.36 um device into an 8 um mirror input. vvar rose from
+1.053 V to 1.16 V at tt and the clock fell by 0.33%, because the wider devices have another
+threshold than the four times narrower ones that the mirror's outputs were sized against.
+Four separate copies of the original device into four separate mirror inputs put vvar back at
+1.054 V.
+
+Noisy varactor bias buffer
+--------------------------
+
+The first buffer, a five-transistor amplifier with a 20 x 0.5 um input pair at 40 uA, put
+24 nV/rtHz on vvar at 1 MHz, most of it the input pair's flicker noise, which gave
+-114.3 dBc/Hz at code 0 (tt). Its load mirror also left the input pair without drain voltage.
+With a 192 x 2 um pair at about 190 uA and an lvt load mirror, the varactor control carries
+about 13 nV/rtHz at tt. Doubling the pair's current from 80 to 160 uA had lowered the noise by
+only 10% at fast, because the pair's model noise falls slowly with its current.
+
+Model testbench on other simulator versions
+-------------------------------------------
+
+With the distribution's Icarus 12.0 and Verilator 5.032, the model testbench stopped on
+``$fgets`` into a string or aborted in Icarus, and in Verilator it reported no clock at all.
+The cause in Verilator was that 5.032 truncates a task's real to an integer where a delay
+inside a fork reads it, so the wait for the first clock edge collapsed to zero. The testbench
+now reads lines into a vector, keeps the measuring task static, and holds that wait in whole
+picoseconds, so both versions of each simulator print the same figures.
+
+Settling compared across time steps
+-----------------------------------
+
+An 8 ps step lowers the clock by 0.08% to 0.1% against the 4 ps of the kicked benches (code 0,
+slow and fast). With the settling run at 8 ps and its kicked run at 4 ps, rows ``kicked_clock``
+and ``kicked_tank`` read 0.09%. Both runs of the ``settle`` bench now use 8 ps, and ``make
+settle-step`` shows their difference and the wait within 0.003% and 1 ns of the same bench at
+4 ps.
