@@ -3,6 +3,7 @@ alcora drawn core with its transformer, bias, tank bias and buffers, band code 3
 .include $ROOT/spice/alcora_xfmr.spice
 .include $ROOT/spice/alcora_bias.spice
 .include $ROOT/spice/alcora_tank_bias.spice
+.include $ROOT/spice/alcora_vvar_buffer.spice
 .include $ROOT/spice/alcora_buffer.spice
 .include $ROOT/spice/alcora_vco.spice
 

@@ -42,7 +42,7 @@ STEP_LEAST_V = 2e-3
 STEP_MOST_V = 50e-3
 SUPPLY_LINES = {"vdd": ("vdd", "vvdd", False), "vbuf": ("vbuf", "vvbuf", False),
                 "iref": ("i_ref", "istep_iref", True), "vtune": ("vtune", "vvtune", False)}
-TRANSFER_LOW = 10.0
+TRANSFER_LOW = 1e-3
 SUPPLY_STEP_LEAST_V = 1e-3
 SUPPLY_STEP_LEAST_A = 0.2e-6
 SPUR_DBC = -60
@@ -623,8 +623,9 @@ def supply_requirements(folder, total_dbc, tank_lines, offset=OFFSET):
     share stays 6 dB under total_dbc.
 
     A step moves the frequency directly and through the lines of the tank, whose sensitivities
-    are tank_lines. The part through them is their transfer from the source at 10 Hz, so the rest
-    is direct, and at offset the lines pass on their transfer there instead.
+    are tank_lines. The part through them is their transfer from the source at 1 mHz, under the
+    varactor filter's corner, so the rest is direct, and at offset the lines pass on their
+    transfer there instead.
     """
     columns = {line: name for line, (name, _, _) in SUPPLY_LINES.items()}
     f0, level = kicked(read_table(os.path.join(folder, "supply_base.dat")), columns)

@@ -17,13 +17,13 @@ set wr_singlescale
 set wr_vecnames
 option numdgt=9
 
-* transfer from each of the synthesizer's lines into the lines of the tank, from 10 Hz to 1 MHz
+* transfer from each of the synthesizer's lines into the lines of the tank, from 1 mHz to 1 MHz
 save varactor_line gate_line offnode_line
 foreach source vvdd vvbuf istep_iref vvtune
   reset
   alter @itest[acmag] = 0
   alter @{$source}[acmag] = 1
-  ac dec 3 10 1meg
+  ac dec 3 1m 1meg
   let varactor_re = real(v(varactor_line))
   let varactor_im = imag(v(varactor_line))
   let gate_re = real(v(gate_line))

@@ -47,14 +47,9 @@ capacitance only) with every other block from its schematic. The crossings are d
      - 1.98
      - high
 
-The runs were made with these commands. ``make crossings`` runs all six benches in one command.
-
-::
-
-    signoff sim benches/crossings.toml tune --corner NAME -j 1 --samples 0
-    signoff sim benches/crossings.toml xfmr buffer bias vco startup \
-        --corner fast_hot_low,fast_cold_high,slow_hot,slow_passives_low,fast_passives_high \
-        --samples 0 -j 3
+The figures below come from one run of ``make crossings``, which runs the ``xfmr``, ``buffer``,
+``vvar_buffer``, ``bias``, ``vco``, ``tune`` and ``startup`` benches at the five crossings in one
+command, on the design with the filtered and buffered varactor gate bias.
 
 Tuning plane
 ------------
@@ -75,52 +70,54 @@ overlap.
      - Least loop gain
      - Largest oxide voltage (V)
    * - ``fast_hot_low``
-     - 2.341
-     - 2.759
-     - 30.7
+     - 2.344
+     - 2.756
+     - 29.3
      - 1.22
-     - -0.197
-     - 2.46
-     - 1.50
+     - -0.193
+     - 2.37
+     - 1.40
    * - ``fast_cold_high``
-     - 2.369
-     - 2.795
-     - 25.9
-     - 1.70
-     - -0.295
-     - 3.55
+     - 2.372
+     - 2.791
+     - 24.3
      - 1.69
-   * - ``slow_hot``
-     - 2.119
-     - 2.541
-     - 17.1
-     - 1.12
-     - -0.185
-     - 2.16
+     - -0.290
+     - 3.37
      - 1.60
+   * - ``slow_hot``
+     - 2.121
+     - 2.539
+     - 17.1
+     - 1.13
+     - -0.182
+     - 2.11
+     - 1.51
    * - ``slow_passives_low``
-     - 2.354
-     - 2.770
-     - 32.1
-     - 1.35
-     - -0.226
-     - 3.28
-     - 1.61
+     - 2.356
+     - 2.765
+     - 30.6
+     - 1.36
+     - -0.221
+     - 3.12
+     - 1.52
    * - ``fast_passives_high``
-     - 2.127
-     - 2.560
-     - 12.9
-     - 1.45
-     - -0.245
-     - 2.34
-     - 1.68
+     - 2.129
+     - 2.559
+     - 12.6
+     - 1.46
+     - -0.242
+     - 2.28
+     - 1.58
 
 Every crossing keeps more than 1% of margin at both ends of the band. The least margins are the
-bottom at ``fast_cold_high`` (1.3% below 2.40 GHz) and the top at ``slow_hot`` (2.5% above
-2.48 GHz). The largest oxide voltage is on a varactor at ``fast_cold_high``. The on bank
-switches, which carry the buffer rail on their gates by design and are not in the oxide row,
-reach 2.03 V there. The lowest source voltage at ``fast_cold_high`` is 5 mV inside the -0.3 V
-row, which the specification holds at fast.
+bottom at ``fast_cold_high`` (1.2% below 2.40 GHz) and the top at ``slow_hot`` (2.4% above
+2.48 GHz). The least loop gain is 2.11 at ``slow_hot``, against the row's 2, because the pair
+has least drive when slow and hot and the varactor gate resistors load the tank. The largest
+oxide voltage is on a varactor at ``fast_cold_high``. The on bank switches, which carry the
+buffer rail on their gates by design and are not in the oxide row, reach 2.03 V at
+``fast_cold_high`` and ``fast_passives_high`` (``oxide_on_max_v``). The lowest source voltage at
+``fast_cold_high`` is 10 mV inside the -0.3 V row, which the specification holds at fast.
 
 Whole circuit and blocks
 ------------------------
@@ -141,59 +138,60 @@ Vtune 0.1 V and 0.45 V from en with the reference already flowing.
      - Buffer phase margin (deg)
      - Buffer settling (ns)
    * - ``fast_hot_low``
-     - 2.548
-     - 47.8
-     - 2.17
-     - 3.37
-     - 14.1
+     - 2.556
+     - 50.0
+     - 2.90
+     - 3.54
+     - 13.7
      - 0.948
-     - 94.4
-     - 27.9
+     - 93.8
+     - 27.1
    * - ``fast_cold_high``
-     - 2.581
-     - 50.1
-     - 3.11
-     - 3.95
-     - 10.4
+     - 2.586
+     - 50.8
+     - 4.11
+     - 4.18
+     - 10.1
      - 0.971
-     - 96.1
-     - 25.0
+     - 95.7
+     - 24.6
    * - ``slow_hot``
-     - 2.323
-     - 48.1
-     - 2.25
-     - 3.61
-     - 21.7
+     - 2.330
+     - 49.7
+     - 2.98
+     - 3.78
+     - 20.9
      - 0.938
-     - 83.7
-     - 40.6
+     - 80.5
+     - 38.1
    * - ``slow_passives_low``
-     - 2.562
-     - 47.9
-     - 2.04
-     - 3.19
-     - 11.9
+     - 2.567
+     - 50.8
+     - 2.80
+     - 3.40
+     - 11.8
      - 0.931
-     - 67.5
-     - 21.3
+     - 62.9
+     - 19.7
    * - ``fast_passives_high``
-     - 2.338
-     - 51.5
-     - 3.60
-     - 4.58
-     - 18.6
+     - 2.344
+     - 50.5
+     - 4.56
+     - 4.77
+     - 18.1
      - 0.978
-     - 96.7
-     - 43.9
+     - 96.4
+     - 43.1
 
 Every figure meets the rows that apply away from tt. The run prints three rows as missed:
 ``clock_typical``, ``transformer_q_primary`` and ``transformer_q_secondary``. The specification
 holds these at tt only, and the run judges them at the crossings because ``--corner`` replaces
 each row's corners. The clock stays inside the 2.20 to 2.68 GHz window that holds away from tt,
 and the transformer's Q moves with temperature alone (8.63 at 70 C, 11.09 at 0 C), as at slow
-and fast. The disabled current from vbuf is 13.7 to 16.6 uA and from vdd under 0.003 uA. The
-tuning node ripple is 31.9 to 73.7 mV peak to peak, largest at ``fast_cold_high``, where the
-swing is largest.
+and fast. The varactor bias buffer keeps a phase margin of 82.2 to 87.0 degrees and an offset
+of -5.7 to 1.8 mV (``vvar_buffer`` bench). The tuning node ripple is 59.9 to 128 mV peak to
+peak, largest at ``fast_cold_high``, where the swing is largest. The settling and noise benches
+were not run at the crossings.
 
 CI runs one of these crossings. ``fast_cold_high`` is the fast corner at 0 C, and the project
 rows ``oxide_stress_cold`` and ``tuning_low_cold`` in ``signoff/alcora.toml`` hold the tuning
