@@ -9,7 +9,8 @@ covers it. A second review, held on the first whole circuit, added findings 15 t
 findings 20 and 21 are the checks that came with the drawn core, and 22 to 24 those that came
 with the real-number model. A review of the signed-off design, run as a synthesizer would use
 the VCO, added findings 25 to 33, and a review of the next work orders findings 34 to 38, of
-which 34 bears on the design as it stands. Figures quoted here come from the runs named in the
+which 34 bears on the design as it stands. A review of the settled design added findings 39 to
+45. Figures quoted here come from the runs named in the
 results table of the README, on the extracted core unless stated.
 
 .. list-table::
@@ -321,3 +322,68 @@ results table of the README, on the extracted core unless stated.
      - Kicked benches start from the operating point with en high and measure 30 ns after the
        kick. Only the start-up and settling benches start at en.
      - Rows ``kicked_clock`` and ``kicked_tank`` at every corner.
+   * - 39
+     - The bias lines set the phase noise and the printed figure could not see them. At tt, code
+       3, the varactor control carried 98.7 nV/rtHz at 1 MHz, mostly the copy's and the mirror
+       input's current noise multiplied by the 1:32 mirror, and with its -78 MHz/V it gave about
+       -105 dBc/Hz against the -120.7 dBc/Hz Leeson figure.
+     - high
+     - The ``noise`` bench adds every line's share to the tank's Leeson figure at codes 3 and 0,
+       each line's noise from ``.noise`` at the bias point and its sensitivity from kicked runs
+       with a small bench current on the line. The varactor gate bias is filtered to a few
+       hertz and buffered onto vvar, and four copies feed the mirror.
+     - Row ``phase_noise_total``, at most -115 dBc/Hz: -117.3, -117.7 and -116.5 dBc/Hz at tt,
+       slow and fast, worst at code 0. The goal of -120 dBc/Hz and the lines 6 dB under the tank
+       (stretch rows) are not met: the lines stand 0.7 to 0.9 dB under it, set by the buffer's
+       input pair and the 5 kohm varactor gate resistors.
+   * - 40
+     - The wait after en held at code 3 only. At slow, code 0, the clock reached 0.05% 205.6 ns
+       after en because voff and the off nodes charged slowly through nfet passes with little
+       overdrive, and the band-step reference 180 to 200 ns after a change was itself 0.023%
+       short of its settled value.
+     - medium
+     - Twice the off-node current, lvt off-node passes and faster mirror gates. The settling
+       rows take the worse of codes 3 and 0. ``make band-step-long`` holds each code for 1 us.
+     - Row ``settle_wait`` at most 150 ns: 113.9, 127.8 and 102.5 ns at tt, slow and fast (the
+       goal of 100 ns is missed at tt and slow). ``make band-step-long`` puts the bench's
+       reference within 0.0034% of the clock 800 ns later, and the longest wait against it at
+       91.1 ns.
+   * - 41
+     - vbuf and iref moved the frequency through the 1:32 mirror into vvar, and the datasheet
+       gave no requirement for either.
+     - medium
+     - The varactor gate bias is filtered, so the reference and vbuf reach it only below a few
+       hertz. The datasheet gives the ripple for a -60 dBc spur and the noise density 6 dB under
+       the VCO's total at 1 MHz for vdd, vbuf, iref and vtune, from kicked runs and the lines'
+       transfer at every corner.
+     - ``noise`` bench, figures ``*_offset_mhz_v``, ``*_ripple_uv`` and ``*_noise_nv`` (iref in
+       MHz/uA, nA and pA): iref 0.08 to 0.10 MHz/uA at 1 MHz against 0.31 to 0.38 at dc.
+   * - 42
+     - An on bank switch holds vbuf across its oxide plus its unit node's dip below ground,
+       2.018 V at fast, 0 C, vbuf 1.98 V.
+     - low
+     - No change. The stress is stated in the datasheet with its reason.
+     - ``tune`` bench, figure ``oxide_on_max_v`` at every corner: 2.02 V at fast and 2.03 V at
+       fast and 0 C.
+   * - 43
+     - The crossings, the code-3 sweep, the step study and the lead study were run on an earlier
+       tank bias.
+     - low
+     - Rerun on this design.
+     - ``make crossings`` (``doc/crossings.rst``, loop gain 2.11 at ``slow_hot``), ``make
+       sweep``, ``make startup-step``, ``make lead-effect``, recorded in the README.
+   * - 44
+     - CI took 150.0 CPU minutes, leaving too little room for the band-select search and the
+       quadrature pair.
+     - medium
+     - Settling runs at an 8 ps step, shown unmoved by ``make settle-step``, the
+       reference-rising and band-change rows at slow, start-up runs ending at 102 ns, and the
+       code-3 sweep in a make target only.
+     - ``.ci/run`` prints its wall and CPU time: 1141 s and 102.8 CPU minutes on 8 cores.
+   * - 45
+     - The model testbench failed 14 tests with the distribution's Icarus 12.0 and Verilator
+       5.032.
+     - medium
+     - Lines read into a vector, a static measuring task, the first-edge timeout in whole
+       picoseconds.
+     - ``make test`` passes with ``/usr/bin`` first on the path, which gives those versions.

@@ -171,18 +171,18 @@ AT_OFFSET = {"vdd": 150e6, "vbuf": 17e6, "iref": 1e12, "vtune": 100e6 * math.sqr
 def write_supply(folder, small=None):
     os.makedirs(folder, exist_ok=True)
     write_kicked(os.path.join(folder, "supply_base.dat"), CARRIER, SUPPLY_LEVELS)
-    frequencies = [10 ** (1 + k / 3) for k in range(16)]
+    frequencies = [10 ** (-3 + k / 3) for k in range(28)]
     for line, (source, name, step, sensitivity, slow, fast) in SUPPLY.items():
         if line == small:
             step = 0.5e-3 if name != "i_ref" else 0.1e-6
         levels = dict(SUPPLY_LEVELS, **{name: SUPPLY_LEVELS[name] + step})
         write_kicked(os.path.join(folder, f"supply_{line}.dat"), CARRIER + sensitivity * step, levels)
 
-        # straight in log frequency from the value at 10 Hz to that at 1 MHz
+        # straight in log frequency from the value at 1 mHz to that at 1 MHz
         names, columns = ["frequency"], [frequencies]
         for tank_line in measure.LINES:
             low, high = complex(slow.get(tank_line, 0.0)), complex(fast.get(tank_line, 0.0))
-            values = [low + (high - low) * math.log10(f / 10) / 5 for f in frequencies]
+            values = [low + (high - low) * math.log10(f / 1e-3) / 9 for f in frequencies]
             names += [f"{tank_line}_re", f"{tank_line}_im"]
             columns += [[v.real for v in values], [v.imag for v in values]]
         write_table(os.path.join(folder, f"transfer_{source}.dat"), names, columns)
