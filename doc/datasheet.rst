@@ -7,7 +7,9 @@ nfet_01v8_lvt pair has its drains on the primary of a transformer, centre-tapped
 rail, and its sources on a coupled secondary, centre-tapped to ground, so the sources swing
 below ground in phase with the drains and the tank swings beyond the rail with no current
 source. A diode-connected replica fed from a 50 uA reference biases the pair's gates. The tank
-is tuned by MOS varactors from 0.1 to 1.1 V and by a 3-bit binary bank of MIM capacitors. Two
+is tuned by MOS varactors from 0.1 to 1.1 V and by a 3-bit binary bank of MIM capacitors. The
+varactor gates are biased from a filtered, buffered diode voltage, so their bias adds little
+to the phase noise. Two
 AC-coupled, self-biased inverter buffers on the 1.8 V rail drive one flip-flop clock pin each.
 
 Every figure below names its source and the run that made it. "Extracted" means the whole
@@ -135,43 +137,65 @@ Waits after en and after a band change
 
 The clock must not be counted before the tank's bias points have settled. The bias copies of
 the tank are off while en is low, so the varactor gate bias, the bank's off-node bias and the
-off nodes start from 0 V at every enable.
+off nodes start from 0 V at every enable. The varactor gate bias charges through the bypass of
+its filter, which opens when a timer trips after en.
 
 .. list-table::
    :header-rows: 1
    :widths: 46 12 12 12 18
 
-   * - Wait to a clock within 0.05% of its settled value
+   * - Figure
      - tt
      - slow
      - fast
      - Bench
-   * - after en, reference flowing before en (ns)
-     - 114
-     - 121
-     - 110
+   * - wait after en to a clock within 0.05% of its settled value, reference flowing, code 3 (ns)
+     - 113.9
+     - 127.8
+     - 101.8
      - settle
-   * - after en, reference rising with en (ns)
-     - 102
-     - 111
-     - 97
+   * - the same at code 0 (ns)
+     - 110.9
+     - 124.6
+     - 102.5
+     - settle
+   * - the same with the reference rising with en, codes 3 and 0 (ns)
+     -
+     - 113.8, 111.5
+     -
      - settle_cold
-   * - after a band change with en held, longest of 3 to 4, 4 to 0, 0 to 7 and 7 to 0 (ns)
-     - 107
-     - 124
-     - 82
+   * - wait after a band change with en held, longest of 3 to 4, 4 to 0, 0 to 7 and 7 to 0 (ns)
+     -
+     - 88.5
+     -
      - band_step
+   * - filter bypass opening after en (ns)
+     - 225
+     - 273
+     - 189
+     - settle
+   * - clock step as the bypass opens, worse of codes 3 and 0 (%)
+     - 0.0039
+     - 0.0025
+     - 0.0051
+     - settle
 
 A synthesizer should wait 150 ns after en and after each change of the band code before it
-counts the clock. The figures are extracted, at code 3 and Vtune 0.6 V for en, from ``signoff
-run signoff/alcora.toml``, apart from the band change at fast, which CI no longer runs and
-which comes from an earlier ``signoff run`` of the same circuit and bench at all three corners.
-The settled value is the clock 500 to 520 ns after en, and 180 to 200 ns after a band change.
-Rows hold the clock 230 to 250 ns after en within 0.05% of its settled value (at most 0.011% at
-slow) and the band-change wait at 250 ns at tt and slow. The slowest band
-change is one that turns bank units off, because their off nodes charge from 0 V to the
-off-node bias through 200 kohm. ``make settle-long`` carries the tt run on to 2 us after en, and there the
-clock stayed at 2.453495 GHz within 0.0001% from 230 ns to 2 us (extracted core).
+counts the clock. The figures are extracted, at Vtune 0.6 V, from ``signoff run
+signoff/alcora.toml``. The settled value is the clock 500 to 520 ns after en, and 180 to 200 ns
+after a band change. A wait ends when every mean over 20 cycles after it stays within 0.05% of
+the settled value. Rows hold the wait after en at 150 ns, the clock 230 to 250 ns after en
+within 0.05% of its settled value (at most 0.0037%), and the band-change wait at 250 ns. The
+reference-rising and band-change rows run at slow, where the bias charges slowest. ``make
+band-step-long`` holds each code for 1 us at slow, and there the clock 180 to 200 ns after each
+change was within 0.0034% of the clock 800 ns later, and the longest wait against the later
+clock was 91.1 ns (extracted). The goal of a 100 ns wait after en is not met at any corner
+(102.5 ns at fast).
+
+The bypass stays closed until the timer, a 0.45 pF capacitor charged by a copy of the mirror,
+trips its inverter. After that a change of the diodes' voltage, from vbuf, the reference or
+temperature, reaches vvar with a time constant of about 0.7 ms at fast, 0.14 s at tt and 2 s at
+slow (the filter's pfet at 1 mV, 2 pF, schematic), which the synthesizer's loop follows.
 
 Electrical characteristics
 --------------------------
@@ -241,9 +265,9 @@ three corners, and typ is tt.
      - extracted
      - tune
    * - start-up to 90%, code 7, Vtune 0.1 V, 20 mismatch samples at slow
-     - 13.5
+     - 13.0
      -
-     - 16.9
+     - 18.1
      - ns
      - extracted
      - startup
@@ -262,16 +286,16 @@ three corners, and typ is tt.
      - extracted
      - vco
    * - duty cycle at clk_p and at clk_n, 20 mismatch samples at slow
-     - 49.8
+     - 49.6
      -
-     - 50.8
+     - 50.7
      - %
      - extracted
      - vco
    * - power, core, bias and buffers
-     - 2.57
-     - 3.12
-     - 3.91
+     - 2.94
+     - 3.52
+     - 4.34
      - mW
      - extracted
      - vco
@@ -299,14 +323,21 @@ three corners, and typ is tt.
    * - current from vbuf, en low
      -
      - 0.004
-     - 0.70
+     - 0.80
      - uA
      - extracted
      - settle
    * - largest oxide voltage of the pair, varactors and off switches
-     - 1.54
+     - 1.55
      - 1.56
      - 1.56
+     - V
+     - extracted
+     - tune
+   * - largest oxide voltage of an on bank switch
+     - 1.66
+     - 1.84
+     - 2.02
      - V
      - extracted
      - tune
@@ -324,28 +355,169 @@ three corners, and typ is tt.
      -
      - extracted
      - tune
-   * - phase noise at 1 MHz, Leeson estimate
+   * - phase noise at 1 MHz, Leeson estimate of the tank, code 3
      - -121.2
      - -120.7
      - -119.8
      - dBc/Hz
      - extracted
      - noise
+   * - phase noise at 1 MHz, tank and every line into it, worse of codes 3 and 0
+     - -117.7
+     - -117.3
+     - -116.5
+     - dBc/Hz
+     - extracted
+     - noise
+   * - phase margin of the varactor bias buffer
+     - 83.5
+     - 83.5
+     - 84.5
+     - deg
+     - schematic
+     - vvar_buffer
    * - model frequency error, 24 points and codes 0, 3 and 7 at both supply ends
-     - 0.072
-     - 0.105
-     - 0.105
+     - 0.073
+     - 0.106
+     - 0.106
      - %
      - model against extracted
      - model
 
-The phase noise is an estimate, not a simulation of the oscillator's noise. ngspice has no
-periodic noise analysis, so the noise factor is taken from ``.noise`` at the bias point,
-referred to a current across the tank, and combined with the loaded tank's Q and its power in
-Leeson's formula. The oxide stress was also run at fast and 0 C, where the swing is largest
-(1.60 V, row ``oxide_stress_cold``), and the bands' bottom there is 2.372 GHz (row
-``tuning_low_cold``). The crossings were recorded with the tank bias of an earlier design and
-were not run again. ``doc/crossings.rst`` records the other crossings of the ranges.
+The oxide stress was also run at fast and 0 C, where the swing is largest (1.60 V, row
+``oxide_stress_cold``), and the bands' bottom there is 2.372 GHz (row ``tuning_low_cold``).
+``doc/crossings.rst`` records the crossings of the ranges, run on this design.
+
+An on bank switch holds the bank driver's high level, vbuf, on its gate while its unit nodes
+sit at ground and dip below it with the swing. Its gate oxide then carries up to 2.02 V at fast
+and 2.03 V at fast and 0 C (``tune`` bench, ``oxide_on_max_v``), above the 1.98 V top of the
+1.8 V devices' range by the unit node's dip of up to 50 mV. The stress is a dc level on a switch
+that is held on, it occurs only with vbuf at its 1.98 V maximum, and at the 1.8 V typical rail
+it is 1.84 V. It was left as it is, because a lower gate drive would raise the switches' on
+resistance at slow, where the bank's Q is least. A product that holds vbuf at 1.98 V for its
+life should check this stress against the kit's reliability rules.
+
+Phase noise
+-----------
+
+The figures are estimates, not simulations of the oscillator's noise. ngspice has no periodic
+noise analysis, so every noise density comes from ``.noise`` at the bias point with en high.
+The tank's own figure takes the noise factor from the noise current across the tank and
+combines it with the loaded tank's Q and its power in Leeson's formula. A common-mode line into
+the tank does not appear across it but modulates the frequency, and adds (K v_n / f_m)^2 / 2,
+where v_n is the line's noise density at f_m = 1 MHz and K the frequency's change per volt of
+the line. K comes from kicked runs with a small bench current on the line, and the three runs
+are solved together, so that each K holds the other lines. The lines' shares are added as
+powers to the tank's figure. The loop filter's and the reference's own noise belong to the
+synthesizer, so the testbench's resistors for them are noiseless, and the section on pushing
+gives what those lines must hold.
+
+.. list-table:: Phase noise at 1 MHz, ``noise`` bench, extracted, Vtune 0.6 V
+   :header-rows: 1
+   :widths: 34 11 11 11 11 11 11
+
+   * - Figure
+     - tt, code 3
+     - tt, code 0
+     - slow, code 3
+     - slow, code 0
+     - fast, code 3
+     - fast, code 0
+   * - tank, Leeson (dBc/Hz)
+     - -120.7
+     - -120.0
+     - -121.2
+     - -120.4
+     - -119.8
+     - -119.1
+   * - varactor control, noise (nV/rtHz)
+     - 13.1
+     - 13.1
+     - 12.2
+     - 12.2
+     - 14.4
+     - 14.4
+   * - varactor control, K (MHz/V)
+     - -78.3
+     - -94.2
+     - -77.0
+     - -94.2
+     - -80.9
+     - -94.6
+   * - varactor control, share (dBc/Hz)
+     - -122.8
+     - -121.2
+     - -123.5
+     - -121.8
+     - -121.7
+     - -120.3
+   * - pair gates, noise (nV/rtHz)
+     - 7.9
+     - 7.9
+     - 7.6
+     - 7.6
+     - 8.5
+     - 8.5
+   * - pair gates, K (MHz/V)
+     - 22.7
+     - 23.6
+     - 29.3
+     - 31.3
+     - 7.5
+     - 6.1
+   * - pair gates, share (dBc/Hz)
+     - -138.0
+     - -137.6
+     - -136.1
+     - -135.5
+     - -146.9
+     - -148.8
+   * - off nodes, noise (nV/rtHz)
+     - 36.0
+     - 33.2
+     - 37.0
+     - 33.4
+     - 36.6
+     - 33.9
+   * - off nodes, K (MHz/V)
+     - 5.5
+     - 11.4
+     - 5.6
+     - 12.0
+     - 5.3
+     - 11.3
+   * - off nodes, share (dBc/Hz)
+     - -137.0
+     - -131.4
+     - -136.7
+     - -131.0
+     - -137.3
+     - -131.3
+   * - lines together (dBc/Hz)
+     - -122.5
+     - -120.7
+     - -123.1
+     - -121.1
+     - -121.6
+     - -120.0
+   * - total (dBc/Hz)
+     - -118.5
+     - -117.3
+     - -119.1
+     - -117.7
+     - -117.6
+     - -116.5
+
+The varactor control is the mean of the two varactors' gate-to-tune voltages. It holds vvar, the
+two 5 kohm gate resistors and the tuning node inside its 1 kohm filter. Code 0 has the largest
+Kvco at Vtune 0.6 V at every corner, and all its off nodes hang on the off-node bias. The total
+meets the -115 dBc/Hz of row ``phase_noise_total`` at every corner and both codes. Its goal of
+-120 dBc/Hz, with the lines 6 dB under the tank, is not met: the lines stand 0.7 to 0.9 dB under
+it. About two thirds of the varactor control's noise power is the varactor bias buffer's,
+mostly its input pair, and the rest comes from the gate resistors and the tuning node's
+resistor, whose values set how fast the swing's charge returns and the tank's loss. The first
+design, without the filter and buffer, gave -105.1 and -103.5 dBc/Hz at tt at codes 3 and 0
+(``doc/failures.rst``).
 
 Tuning
 ------
@@ -353,11 +525,16 @@ Tuning
 The plots in this datasheet, apart from the layout, are generated by ``doc/plots.py``
 (``make plots``) from the ``model`` bench's runs of ``signoff run signoff/alcora.toml`` (the
 same runs that ``make model-fit`` makes) and from ``make model-sweep`` on their parameters.
+The plots, the Kvco table and the plane's model figures in this section come from ``make
+model-fit`` and ``make model-sweep`` on the design before its varactor bias was filtered. They
+were not made again: this design's fitted parameters differ from those by at most 4 mV in
+V_var_mid, 0.1% in C_fixed, C_unit and C_var_half and 2% in the pushing knots, and its
+largest model error by 0.001%.
 
 .. image:: tuning.png
 
 The figure shows the model's tuning curves with each corner's fitted parameters over the
-transistor runs of the ``model`` bench. The model's curves pass within 0.105% of every compared
+transistor runs of the ``model`` bench. The model's curves pass within 0.106% of every compared
 transistor point. ``make model-sweep`` runs the model over every code at Vtune 0 to 1.2 V in
 10 mV steps, with each corner's parameters, and the table gives its Kvco over the specified 0.1
 to 1.1 V, as the mean slope and the least and largest slope of a 10 mV step. The bands meet with
@@ -406,8 +583,8 @@ at least 15.0 MHz of overlap (slow), 20.7 MHz at tt and 26.1 MHz at fast, and th
      - 65 (26 to 91)
 
 The transistor sweep of code 3 (``make sweep``, extracted core, Vtune 0.1 to 1.1 V in 0.1 V
-steps) was last run on the tank bias of the signed-off design and gave 2.411 to 2.487 GHz at
-tt, rising at every step. It was not run again.
+steps) gave 2.412 to 2.487 GHz at tt, 2.313 to 2.383 GHz at slow and 2.515 to 2.595 GHz at fast,
+rising at every step by 31 to 96, 21 to 95 and 43 to 99 MHz/V.
 
 Pushing
 -------
@@ -430,62 +607,66 @@ vdd), from ``signoff run signoff/alcora.toml``.
    * - 0
      - 0.1
      - 121 / 112 / 46
-     - 122 / 114 / 44
-     - 107 / 99 / 53
+     - 122 / 113 / 44
+     - 107 / 99 / 52
    * - 0
      - 0.6
-     - 63 / 59 / 138
-     - 62 / 59 / 132
+     - 62 / 59 / 139
+     - 61 / 58 / 132
      - 58 / 53 / 133
    * - 0
      - 1.1
-     - 75 / 79 / 25
+     - 74 / 79 / 25
      - 73 / 78 / 20
-     - 65 / 69 / 38
+     - 65 / 68 / 38
    * - 3
      - 0.1
-     - 98 / 93 / 38
-     - 97 / 93 / 36
+     - 97 / 92 / 38
+     - 97 / 92 / 36
      - 86 / 83 / 44
    * - 3
      - 0.6
-     - 50 / 49 / 113
+     - 49 / 48 / 114
      - 48 / 47 / 106
      - 46 / 44 / 111
    * - 3
      - 1.1
      - 61 / 64 / 20
      - 59 / 63 / 16
-     - 53 / 57 / 32
+     - 53 / 56 / 32
    * - 7
      - 0.1
      - 75 / 74 / 30
      - 74 / 73 / 29
-     - 67 / 68 / 36
+     - 66 / 68 / 36
    * - 7
      - 0.6
-     - 37 / 39 / 90
-     - 36 / 37 / 83
+     - 37 / 38 / 90
+     - 35 / 36 / 83
      - 34 / 36 / 90
    * - 7
      - 1.1
      - 47 / 51 / 16
-     - 46 / 49 / 13
-     - 41 / 46 / 25
+     - 46 / 49 / 12
+     - 41 / 45 / 26
 
 Pushing is larger than the Kvco at the bottom and the top of the varactor curve, and about
 half of it in the middle. Pushing at or under half the Kvco everywhere is a goal that is not
 met, and ``doc/failures.rst`` records the attempt. The model's change between the supply ends
-stays within 0.37, 0.37 and 0.54 of the tolerance of row ``model_pushing`` (20% of the
+stays within 0.37, 0.36 and 0.55 of the tolerance of row ``model_pushing`` (20% of the
 transistors' change, or 0.5 MHz) at tt, slow and fast.
 
-The core rail's noise and ripple therefore reach the clock nearly as the tuning voltage's do.
-With the largest pushing K of each corner, a ripple of amplitude A at f_m gives sidebands of
-K A / (2 f_m) against the carrier, and a noise density v_n gives a phase noise of
-(K v_n / f_m)^2 / 2. At f_m = 1 MHz, a -60 dBc spur and a rail noise 6 dB under the phase noise
-estimate of the same corner need the following.
+The core rail, vbuf, the reference current and the loop filter's output (vtune) are the
+synthesizer's, and each of them reaches the clock. The ``noise`` bench steps each of them in
+kicked runs at code 0, whose Kvco and pushing at Vtune 0.6 V are the largest, for its
+sensitivity at dc. A line reaches the clock directly and through the lines into the tank, and
+the bench takes the part through those lines at 1 MHz from their transfer in an ``.ac`` run,
+which the varactor filter cuts for vbuf and the reference. A ripple of amplitude A at f_m gives
+sidebands of K A / (2 f_m) against the carrier, and a noise density v_n a phase noise of
+(K v_n / f_m)^2 / 2. At f_m = 1 MHz, a -60 dBc spur and a share 6 dB under the VCO's own total
+at code 0 need the following.
 
-.. list-table:: Core rail requirement at 1 MHz offset
+.. list-table:: What the synthesizer's lines must hold at 1 MHz offset, ``noise`` bench, extracted, code 0, Vtune 0.6 V
    :header-rows: 1
    :widths: 40 20 20 20
 
@@ -493,25 +674,77 @@ estimate of the same corner need the following.
      - tt
      - slow
      - fast
-   * - largest pushing, transistors (MHz/V)
-     - 121
-     - 122
-     - 107
-   * - ripple for a -60 dBc spur (uV peak)
-     - 16.5
-     - 16.4
-     - 18.6
-   * - phase noise estimate, less 6 dB (dBc/Hz)
-     - -126.7
-     - -127.2
-     - -125.8
-   * - rail noise density for that (nV/rtHz)
-     - 5.4
-     - 5.0
+   * - vdd, sensitivity at dc (MHz/V)
+     - 62.1
+     - 64.7
+     - 54.5
+   * - vdd, sensitivity at 1 MHz (MHz/V)
+     - 62.3
+     - 65.3
+     - 54.7
+   * - vdd, ripple for a -60 dBc spur (uV peak)
+     - 32.1
+     - 30.6
+     - 36.6
+   * - vdd, noise density (nV/rtHz)
+     - 15.5
+     - 14.1
+     - 19.4
+   * - vbuf, sensitivity at dc (MHz/V)
+     - -9.3
+     - -12.6
+     - -6.8
+   * - vbuf, sensitivity at 1 MHz (MHz/V)
      - 6.8
+     - 9.3
+     - 5.0
+   * - vbuf, ripple for a -60 dBc spur (uV peak)
+     - 295
+     - 214
+     - 400
+   * - vbuf, noise density (nV/rtHz)
+     - 142
+     - 98
+     - 212
+   * - iref, sensitivity at dc (MHz/uA)
+     - -0.34
+     - -0.31
+     - -0.38
+   * - iref, sensitivity at 1 MHz (MHz/uA)
+     - 0.096
+     - 0.105
+     - 0.080
+   * - iref, ripple for a -60 dBc spur (nA peak)
+     - 20.8
+     - 19.1
+     - 24.9
+   * - iref, noise density (pA/rtHz)
+     - 10.1
+     - 8.8
+     - 13.2
+   * - vtune, sensitivity at dc (MHz/V)
+     - 115.8
+     - 115.4
+     - 117.2
+   * - vtune, sensitivity at 1 MHz (MHz/V)
+     - 115.6
+     - 115.1
+     - 117.0
+   * - vtune, ripple for a -60 dBc spur (uV peak)
+     - 17.3
+     - 17.4
+     - 17.1
+   * - vtune, noise density (nV/rtHz)
+     - 8.4
+     - 8.0
+     - 9.0
 
-A regulator for the core rail must therefore hold its output noise near 5 nV/rtHz and its
-ripple near 16 uV at 1 MHz.
+A regulator for the core rail must therefore hold its output noise near 14 nV/rtHz and its
+ripple near 30 uV at 1 MHz, and the loop filter's output near 8 nV/rtHz. vbuf and the reference
+are relaxed by the varactor filter: at 1 MHz the reference reaches the clock at a fifth to a
+third of its dc sensitivity, and the reference current must carry under 8.8 pA/rtHz, which a
+plain mirrored 50 uA reference meets. The sensitivities at dc set the spur requirement below the
+filter's corner and the static pushing.
 
 .. image:: pushing.png
 
@@ -579,7 +812,7 @@ bench then compares the model with whole-circuit runs at every code at Vtune 0.1
    * - C_fixed
      - 0.5914
      - 0.6368
-     - 0.5494
+     - 0.5493
      - pF, oscillation runs
    * - C_unit
      - 27.57
@@ -587,39 +820,39 @@ bench then compares the model with whole-circuit runs at every code at Vtune 0.1
      - 23.32
      - fF, oscillation runs
    * - C_var_half
-     - 24.00
-     - 25.11
-     - 23.78
+     - 23.99
+     - 25.09
+     - 23.76
      - fF, oscillation runs
    * - V_var_mid
-     - 0.522
-     - 0.509
-     - 0.542
+     - 0.524
+     - 0.508
+     - 0.546
      - V, oscillation runs
    * - V_var_width
-     - 0.372
-     - 0.358
-     - 0.438
+     - 0.371
+     - 0.357
+     - 0.436
      - V, oscillation runs
    * - C_push_0
-     - -55.85
-     - -62.85
-     - -44.26
+     - -55.62
+     - -62.72
+     - -44.02
      - fF/V at V_push_0 = 0.05 V, code 0 at vdd 0.5 and 0.6 V
    * - C_push_1
-     - -31.09
-     - -33.97
-     - -25.92
+     - -30.86
+     - -33.44
+     - -25.86
      - fF/V at V_push_1 = 0.55 V, code 3, same supplies
    * - C_push_2
-     - -22.06
-     - -24.37
-     - -17.00
+     - -21.80
+     - -23.91
+     - -16.89
      - fF/V at V_push_2 = 0.65 V, code 7, same supplies
    * - C_push_3
-     - -35.08
-     - -38.66
-     - -27.39
+     - -34.97
+     - -38.73
+     - -27.17
      - fF/V at V_push_3 = 1.15 V, code 3, same supplies
    * - Amp_fit
      - 1.500
@@ -647,13 +880,13 @@ bench then compares the model with whole-circuit runs at every code at Vtune 0.1
      - 2.45
      - admittance, pair off and on, code 7, Vtune 0 V
    * - T_enable
-     - 8.78
-     - 10.80
-     - 7.87
+     - 8.77
+     - 10.79
+     - 7.86
      - ns, start-up run from en, code 7, Vtune 0 V
 
 The model's start-up delay at code 7 and Vtune 0.1 V, the startup bench's point, is 13.3 ns at
-tt, 15.3 ns at slow and 12.7 ns at fast (same run). The startup bench gave 13.5 to 16.9 ns at
+tt, 15.3 ns at slow and 12.7 ns at fast (same run). The startup bench gave 13.0 to 18.1 ns at
 slow over its 20 mismatch samples on the extracted core.
 
 Area
@@ -673,7 +906,10 @@ Area
      - 13168
      - estimated from its devices (``python3 doc/block_area.py``)
    * - alcora_tank_bias
-     - 1190
+     - 2738
+     - estimated from its devices
+   * - alcora_vvar_buffer
+     - 2492
      - estimated from its devices
    * - alcora_buffer, each of two
      - 588

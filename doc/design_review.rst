@@ -345,7 +345,7 @@ results table of the README, on the extracted core unless stated.
      - Twice the off-node current, lvt off-node passes and faster mirror gates. The settling
        rows take the worse of codes 3 and 0. ``make band-step-long`` holds each code for 1 us.
      - Row ``settle_wait`` at most 150 ns: 113.9, 127.8 and 102.5 ns at tt, slow and fast (the
-       goal of 100 ns is missed at tt and slow). ``make band-step-long`` puts the bench's
+       goal of 100 ns is missed at every corner). ``make band-step-long`` puts the bench's
        reference within 0.0034% of the clock 800 ns later, and the longest wait against it at
        91.1 ns.
    * - 41
@@ -379,7 +379,8 @@ results table of the README, on the extracted core unless stated.
      - Settling runs at an 8 ps step, shown unmoved by ``make settle-step``, the
        reference-rising and band-change rows at slow, start-up runs ending at 102 ns, and the
        code-3 sweep in a make target only.
-     - ``.ci/run`` prints its wall and CPU time: 1141 s and 102.8 CPU minutes on 8 cores.
+     - ``.ci/run`` prints its wall and CPU time: 1199 s and 105.4 CPU minutes for a clean clone
+       on 8 cores.
    * - 45
      - The model testbench failed 14 tests with the distribution's Icarus 12.0 and Verilator
        5.032.

@@ -41,7 +41,8 @@ and the buffers are schematics.
 |---|---|---|
 | alcora_xfmr | `spice/alcora_xfmr.spice` | lumped transformer: split windings with series loss, oxide and substrate networks, interwinding capacitance, coupling, 50 pH leads |
 | alcora_core | `spice/alcora_core.spice`, `layout/alcora_core.tcl` | nfet_01v8_lvt pair (20 fingers of 5 um, L 0.25 um) in a common centroid with dummies, cap_mim_m3_1 gate coupling, res_high_po gate resistors, fixed MIM, MIM-coupled nfet_01v8 varactors, 3-bit binary bank of seven MIM units with their switches and off-node resistors |
-| alcora_tank_bias | `spice/alcora_tank_bias.spice` | tuning node filter, varactor gate bias and off-node bias from a copy of the replica current, bank drivers |
+| alcora_tank_bias | `spice/alcora_tank_bias.spice` | tuning node filter, varactor gate bias and its filter with the bypass timer, off-node bias, from copies of the replica current, bank drivers |
+| alcora_vvar_buffer | `spice/alcora_vvar_buffer.spice` | unity-gain amplifier that drives vvar from the filtered varactor gate bias |
 | alcora_bias | `spice/alcora_bias.spice` | replica finger and its 22 pF bypass, precharge of the bypass at start-up, enable logic, switch from the replica to the gate resistors |
 | alcora_buffer | `spice/alcora_buffer.spice` | MIM coupling, inverter self-biased through res_high_po, second inverter, enable |
 | alcora_vco | `spice/alcora_vco.spice` | top level, included by the testbenches |
@@ -127,13 +128,12 @@ The figures below come from one `.ci/run` in a clean clone, which runs `signoff 
 signoff/alcora.toml` on the extracted core (capacitance only) with the other blocks from their
 schematics. signoff's own table labels every row of that configuration "met on the schematic",
 because its kind is models, although each run's `cells.spice` holds the Magic extraction of
-alcora_core. The `xfmr` and `buffer` benches hold no core, so their figures come from the
-schematics alone. The drawn core's own clock row comes from `signoff run
-signoff/alcora_core.toml` in the same run. tt is 0.55 V, 1.8 V and 27 C; slow is ss, 0.5 V,
-1.62 V and 0 C with high poly resistance and MIM capacitance; fast is ff, 0.6 V, 1.98 V and 70 C
-with both low. Five crossings of these ranges are recorded in `doc/crossings.rst`, from an
-earlier design of the tank bias. Only the model's own rows compare the real-number model, and
-`doc/datasheet.rst` gives the rest of its figures.
+alcora_core. The `xfmr`, `buffer` and `vvar_buffer` benches hold no core, so their figures come
+from the schematics alone. The drawn core's own clock row comes from `signoff run
+signoff/alcora_core.toml` in the same run. tt is 0.55 V, 1.8 V and 27 C; slow is ss, 0.5 V, 1.62
+V and 0 C with high poly resistance and MIM capacitance; fast is ff, 0.6 V, 1.98 V and 70 C with
+both low. Five crossings of these ranges are recorded in `doc/crossings.rst`. Only the model's
+own rows compare the real-number model, and `doc/datasheet.rst` gives the rest of its figures.
 
 | Figure | Limit | tt | slow | fast | Testbench | Source |
 |---|---|---|---|---|---|---|
@@ -141,21 +141,23 @@ earlier design of the tank bias. Only the model's own rows compare the real-numb
 | drawn core with the transformer, code 3, Vtune 0.6 V (GHz) | 2.40 to 2.48 at tt | 2.454 | | | core | extracted core |
 | duty cycle at clk_p (%) | 45 to 55 | 50.2 | 50.3 | 50.4 | vco | extracted core |
 | duty cycle at clk_n (%) | 45 to 55 | 50.2 | 50.3 | 50.4 | vco | extracted core |
-| duty cycle at clk_p, 20 mismatch samples (%) | 45 to 55 | | 49.9 to 50.8 | | vco | extracted core |
-| duty cycle at clk_n, 20 mismatch samples (%) | 45 to 55 | | 49.8 to 50.5 | | vco | extracted core |
-| core, bias and buffers (mW) | at most 5 at tt | 3.12 | 2.57 | 3.91 | vco | extracted core |
+| duty cycle at clk_p, 20 mismatch samples (%) | 45 to 55 | | 49.6 to 50.7 | | vco | extracted core |
+| duty cycle at clk_n, 20 mismatch samples (%) | 45 to 55 | | 49.7 to 50.6 | | vco | extracted core |
+| core, bias and buffers (mW) | at most 5 at tt | 3.52 | 2.94 | 4.34 | vco | extracted core |
 | core current in oscillation (mA) | | 4.03 | 3.71 | 4.35 | vco | extracted core |
 | static pair current, en asserted, no oscillation (mA) | | 1.95 | 1.90 | 2.01 | bias | extracted core |
 | static pair current over the replica's copy | 0.8 to 1.2 | 0.953 | 0.931 | 0.978 | bias | extracted core |
 | current from vdd with en low (uA) | at most 1 | 0.0001 | 0.00003 | 0.002 | settle | extracted core |
-| current from vbuf with en low (uA) | at most 1 | 0.004 | 0.0001 | 0.70 | settle | extracted core |
-| clock 230 to 250 ns after en against 500 to 520 ns, reference flowing (%) | at most 0.05 | 0.0001 | 0.010 | 0.0001 | settle | extracted core |
-| the same, reference rising with en (%) | at most 0.05 | 0.0005 | 0.011 | 0.0003 | settle_cold | extracted core |
-| en to a clock within 0.05% of its settled value, reference flowing (ns) | | 114 | 121 | 110 | settle | extracted core |
-| the same, reference rising with en (ns) | | 102 | 111 | 97 | settle_cold | extracted core |
-| kicked clock against the settled clock (%) | at most 0.02 | 0.012 | 0.014 | 0.011 | settle | extracted core |
-| kicked tank against the settled tank (%) | at most 0.02 | 0.014 | 0.015 | 0.014 | settle | extracted core |
-| longest wait after a band change to 0.05% (ns) | at most 250 at tt and slow | 107 | 124 | 82, from an earlier run at all three corners | band_step | extracted core |
+| current from vbuf with en low (uA) | at most 1 | 0.004 | 0.0001 | 0.80 | settle | extracted core |
+| clock 230 to 250 ns after en against 500 to 520 ns, reference flowing, worse of codes 3 and 0 (%) | at most 0.05 | 0.0037 | 0.0006 | 0.0018 | settle | extracted core |
+| the same, reference rising with en (%) | at most 0.05 at slow | | 0.0013 | | settle_cold | extracted core |
+| en to a clock within 0.05% of its settled value, reference flowing, worse of codes 3 and 0 (ns) | at most 150 | 113.9 | 127.8 | 102.5 | settle | extracted core |
+| the same, reference rising with en (ns) | at most 150 at slow | | 113.8 | | settle_cold | extracted core |
+| varactor filter's bypass opening after en (ns) | | 225 | 273 | 189 | settle | extracted core |
+| clock step as the bypass opens, worse of codes 3 and 0 (%) | at most 0.05 | 0.0039 | 0.0025 | 0.0051 | settle | extracted core |
+| kicked clock against the settled clock, worse of codes 3 and 0 (%) | at most 0.02 | 0.0041 | 0.0075 | 0.0044 | settle | extracted core |
+| kicked tank against the settled tank, worse of codes 3 and 0 (%) | at most 0.02 | 0.0052 | 0.0085 | 0.0056 | settle | extracted core |
+| longest wait after a band change to 0.05% (ns) | at most 250 at slow | | 88.5 | | band_step | extracted core |
 | lowest frequency of the plane (GHz) | at most 2.40 | 2.240 | 2.137 | 2.349 | tune | extracted core |
 | highest frequency of the plane (GHz) | at least 2.48 | 2.661 | 2.564 | 2.761 | tune | extracted core |
 | least band overlap (MHz) | at least 0 | 20.8 | 15.4 | 26.9 | tune | extracted core |
@@ -163,83 +165,120 @@ earlier design of the tank bias. Only the model's own rows compare the real-numb
 | least differential tank amplitude (V peak) | at least 0.5 at slow | 1.44 | 1.32 | 1.51 | tune | extracted core |
 | lowest source voltage (V) | at least -0.3 at fast | -0.237 | -0.219 | -0.246 | tune | extracted core |
 | least small-signal loop gain of 24 states | at least 2 | 2.77 | 2.94 | 2.45 | tune | extracted core |
-| largest oxide voltage, pair, varactors, off switches (V) | at most 1.8 | 1.56 | 1.55 | 1.54 | tune | extracted core |
-| tuning node ripple, peak to peak (mV) | | 92.6 | 79.6 | 100.2 | vco | extracted core |
-| start-up to 90%, 20 mismatch samples (ns) | at most 250 at slow | | 13.5 to 16.9 | | startup | extracted core |
+| largest oxide voltage, pair, varactors, off switches (V) | at most 1.8 | 1.56 | 1.55 | 1.55 | tune | extracted core |
+| largest oxide voltage of an on bank switch (V) | stated in the datasheet | 1.84 | 1.66 | 2.02 | tune | extracted core |
+| tuning node ripple, peak to peak (mV) | | 92.9 | 79.5 | 100.4 | vco | extracted core |
+| start-up to 90%, 20 mismatch samples (ns) | at most 250 at slow | | 13.0 to 18.1 | | startup | extracted core |
 | start-up to 90%, iref rising with en (ns) | at most 250 at slow | | 15.1 | | startup_cold | extracted core |
-| start-up at 0.45 V, stretch (ns) | at most 250 | 13.1 to 15.3 over the three corners | | | startup | extracted core |
+| start-up at 0.45 V, stretch (ns) | at most 250 | 13.5 | 15.6 | 13.3 | startup | extracted core |
 | buffer bias settling (ns) | at most 250 | 32 | 34 | 25 | buffer | schematic |
 | buffer self-bias phase margin (deg) | at least 60 | 91 | 69 | 96 | buffer | schematic |
+| varactor bias buffer phase margin (deg) | at least 60 | 83.5 | 84.5 | 84.3 | vvar_buffer | schematic |
 | transformer Q, primary and secondary | 9.5 to 10.5 at tt | 9.99, 10.00 | 11.09, 11.14 | 8.63, 8.61 | xfmr | schematic |
 | signed secondary to primary ratio | 0.2 to 0.3 | 0.248 | 0.248 | 0.247 | xfmr | schematic |
-| phase noise at 1 MHz, Leeson estimate from .noise (dBc/Hz) | stretch, -110 | -120.7 | -121.2 | -119.8 | noise | extracted core |
+| phase noise at 1 MHz, Leeson estimate from .noise, code 3 (dBc/Hz) | stretch, -110 | -120.7 | -121.2 | -119.8 | noise | extracted core |
+| phase noise at 1 MHz, tank and every line into it, worse of codes 3 and 0 (dBc/Hz) | at most -115, goal -120 | -117.3 | -117.7 | -116.5 | noise | extracted core |
+| the tank's Leeson figure over the lines together, least of codes 3 and 0 (dB) | goal 6 | 0.74 | 0.69 | 0.88 | noise | extracted core |
 | bank carry step, code 3 to 4 over code 2 to 3 | 0.5 to 1.5 | 0.932 | 0.929 | 0.936 | bank | extracted core |
-| model frequency error, 24 points and codes 0, 3, 7 at both supply ends (%) | at most 1 | 0.105 | 0.077 | 0.072 | model | model against extracted core |
-| model pushing error over its tolerance | at most 1 | 0.37 | 0.37 | 0.54 | model | model against extracted core |
+| model frequency error, 24 points and codes 0, 3, 7 at both supply ends (%) | at most 1 | 0.106 | 0.077 | 0.073 | model | model against extracted core |
+| model pushing error over its tolerance | at most 1 | 0.37 | 0.36 | 0.55 | model | model against extracted core |
 | model in Icarus against Verilator (%) | | 0 | 0 | 0 | model | model |
 | core area (um2) | at most 20000 | 8117 | | | | drawn core |
 
 The oxide row also runs at fast and 0 C (1.60 V, row `oxide_stress_cold`), where the bands'
-bottom is 2.372 GHz (row `tuning_low_cold`).
+bottom is 2.372 GHz (row `tuning_low_cold`) and an on bank switch holds 2.03 V, which the
+datasheet states with its reason.
 
 The replica sets a static pair current of about 1.95 mA at tt. In oscillation the tail-less
 pair draws 3.7 to 4.4 mA from vdd, because each device conducts hard near its peak gate drive.
-The tank bias draws about 150 uA from vbuf while enabled, most of it in the varactor gate bias
-(below). With en low the pair, the buffers and every bias copy are off: vdd draws at most
-0.002 uA and vbuf at most 0.70 uA (fast, 70 C), both averaged over the transient before en,
-apart from the testbench's own reference.
+The tank bias draws about 360 uA from vbuf while enabled: about 190 uA in the varactor bias
+buffer, 113 uA in the varactor gate diodes, 30 uA in the off-node bias and 19 uA in the copies.
+The quiet bias below costs about 0.4 mW of the 3.52 mW at tt. With en low the pair, the buffers
+and every bias copy are off: vdd draws at most 0.002 uA and vbuf at most 0.80 uA (fast,
+70 C), both averaged over the transient before en, apart from the testbench's own reference.
 
-### Settling
+### Varactor bias and settling
 
-When the swing starts, the varactors' nonlinear capacitance pulls charge from their gates and
-from the tuning node, and the tank's bias points move by tens of millivolts until it is
-returned. The varactor gates sit behind 5 kohm on a diode bias of 32 unit diodes fed with
-128 uA, which holds the voltage of one diode at 4 uA with a thirty-second of its impedance. The
-tuning node's decap is 0.6 pF behind 1 kohm, and the bank's off-node lines are passed from voff
-by nfets. The bias copies are off while disabled, so vvar, voff and the off nodes start from
-0 V at every en and charge within about 100 ns.
+The varactor gates sit behind 5 kohm on vvar, which comes from 32 unit diodes of the varactor's
+flavour fed from a mirror of the replica current. The diodes and their current source carry
+about 55 nV/rtHz at 1 MHz, and the varactors turn the noise of their gate-to-tune voltage into
+phase noise at -78 MHz/V at code 3 and -94 MHz/V at code 0, so vvar is taken from a quiet node
+instead. An lvt pfet held off, with its gate and well on the diode node, joins that node to the
+diodes as a resistor of gigaohms, and 2 pF on it puts the filter's corner at a few hertz. A
+unity-gain amplifier of 190 uA (`alcora_vvar_buffer`) drives vvar from the quiet node, because
+the varactor gates draw about 12 fC when the swing starts and about 30 nA of gate current at
+fast, which a filtered vvar could not supply. Four copies of the replica feed the mirror, so
+the mirror gates slew within about 30 ns and the copies' noise is multiplied by about 6.
 
-The clock at the pin is then within 0.05% of its settled value 97 to 121 ns after en over the
-three corners, with the reference flowing before en or rising with it, and a band change with
-en held settles to 0.05% within 124 ns (slow, code 7 to 0). A synthesizer should therefore wait
-150 ns after en and after each change of the code before it counts the clock, and the rows
-hold 250 ns. `make settle-long` carries the tt run on to 2 us after en, and the clock stayed at
-2.453495 GHz within 0.0001% from 230 ns to 2 us (extracted core).
+The filter is bypassed from en by an lvt pfet until a timer, charged by a copy of the mirror,
+trips 189 to 273 ns after en over the three corners. By then the diodes have settled, and the
+clock moves by at most 0.005% as the bypass opens, with a half-size dummy switch taking back
+the bypass's channel charge. The bias copies are off while disabled and the timer is cleared,
+so vvar, voff and the off nodes start from 0 V at every en. The off-node bias has twice its
+former current and lvt passes, so the off nodes no longer lag at slow.
+
+The clock at the pin is then within 0.05% of its settled value 102 to 128 ns after en over the
+three corners and band codes 3 and 0, with the reference flowing before en, and 114 ns at slow
+with it rising with en. A band change with en held settles to 0.05% within 89 ns (slow, code 7
+to 0). A synthesizer should therefore wait 150 ns after en and after each change of the code
+before it counts the clock, which rows `settle_wait` and `settle_wait_cold` hold. The goal of
+100 ns is not met at any corner (102.5 ns at fast). `make band-step-long` holds each code for 1
+us at slow: the bench's reference 180 to 200 ns after each change lies within 0.0034% of the
+clock 800 ns later, and the longest wait against that later clock is 91.1 ns. `make
+settle-long`, which carries the tt run on to 2 us after en, was last run on the earlier tank
+bias and was not repeated.
 
 The benches that kick the tank (vco, tune, bank, noise, sweep, core and the model's runs) start
 from the operating point with en held high, kick the tank at 2 ns, and measure from 30 ns after
-the kick, the clock over 50 cycles and the tank over the 14 ns up to 46 ns. The settle bench shows at each corner that such a run reads the settled frequency
-within 0.016%, at the clock pin and at the tank. Only the startup, startup_cold, settle,
-settle_cold and band_step benches start from en low. The duty cycle measured this way is the
-settled one: measured from the first cycles after en, while the buffers' self-bias still
+the kick, the clock over 50 cycles and the tank over the 14 ns up to 46 ns. The settle bench
+shows at each corner and at codes 3 and 0 that such a run reads the settled frequency within
+0.009%, at the clock pin and at the tank. It runs at an 8 ps step, which lowers the clock by
+about 0.1% in both of its runs alike; `make settle-step` runs it at 8 and 4 ps at slow and fast,
+and its differences and waits moved by at most 0.003% and 1 ns. Only the startup, startup_cold,
+settle, settle_cold and band_step benches start from en low. The duty cycle measured this way is
+the settled one: measured from the first cycles after en, while the buffers' self-bias still
 settled, it had read 50.0% at tt, against 47.1% settled, which led to the resizing recorded in
 `doc/failures.rst`.
 
-The tuning node ripple is 80 to 100 mV peak to peak, larger than before the decap was reduced
+The tuning node ripple is 79 to 100 mV peak to peak, larger than before the decap was reduced
 from 1.9 pF. An earlier FFT, with the larger decap, put most of it at twice the carrier, and it
 was not repeated. The varactors' source and drain sit on the tuning node while their gates swing
 in antiphase, so the ripple is common to both and lies far above any synthesizer loop
 bandwidth, and the clock figures above are measured with it present.
 
-The phase noise is an estimate: ngspice has no periodic noise analysis, so the noise factor is
-taken from `.noise` at the bias point, referred to a current across the tank, and combined with
-the loaded tank's Q and its power in Leeson's formula. Rows still open are listed in
-`signoff/pending`, which CI prints.
+The phase noise is an estimate from `.noise` at the bias point: ngspice has no periodic noise
+analysis. The tank's own figure takes the noise factor from the noise across the tank and
+combines it with the loaded tank's Q and its power in Leeson's formula. A common-mode line into
+the tank does not appear across it, so the `noise` bench adds each line's share,
+(K v_n / f_m)^2 / 2, at code 3 and at code 0, whose Kvco is largest. Its noise v_n comes from
+`.noise` at the bias point and its sensitivity K from kicked runs with a small bench current on
+the line, solved so that each K holds the other lines. The lines are the varactor control (the
+mean gate-to-tune voltage of the two varactors, which holds vvar, the gate resistors and the
+tuning node inside its filter), the pair's gate bias (the mean of the two gates) and the mean of
+the bank's off nodes. Their shares are added as powers. The total is -117.3, -117.7 and
+-116.5 dBc/Hz at tt, slow and fast, worst at code 0, within the -115 dBc/Hz of row
+`phase_noise_total`. Its goal of -120 dBc/Hz is not met: the varactor control still carries 12
+to 14 nV/rtHz, about two thirds of its power from the buffer and the rest from the gate resistors
+and the tuning node's resistor, so the lines stand within 1 dB of the tank instead of 6 dB
+under it. The loop filter's and the reference's own noise are the synthesizer's, so their
+testbench resistors are noiseless and the datasheet gives what each line must hold. Rows still
+open are listed in `signoff/pending`, which CI prints.
 
 The start-up testbench seeds the tank with a 20 ps differential current pulse at en, from the
-en-low operating point, with the reference flowing from t = 0, and runs 150 ns. The
+en-low operating point, with the reference flowing from t = 0, and runs 100 ns, since the
+settling rows cover the tail. The
 `startup_cold` testbench raises iref with en at slow. The bias bypass then charges through a
 precharge pfet from vbuf, which a scaled replica of the pair turns off 50 to 110 mV below the
-bias target, and the core reaches 90% 15.1 ns after en, inside the 13.5 to 16.9 ns of the
+bias target, and the core reaches 90% 15.1 ns after en, inside the 13.0 to 18.1 ns of the
 mismatch samples with the reference flowing first. The settle_cold row shows that the
 frequency settles as fast in that case, so the reference needs no lead time before en.
 
-Three further runs were recorded once on the extracted core with the tank bias of the
-signed-off design and were not repeated: `make startup-step` gave t90 of 16.625 and 17.104 ns
-at a 4 ps maximum step and 16.622 and 17.101 ns at 2 ps for the same two samples at slow,
-`make lead-effect` gave 2.4475 GHz at tt with the transformer's leads and 2.4665 GHz with them
-shorted, and `make sweep` gave code 3 from 2.411 to 2.487 GHz at tt over Vtune 0.1 to 1.1 V,
-rising at every step.
+Four studies were run once on the extracted core with this design. `make startup-step` gave
+t90 of 16.919 and 17.602 ns at a 4 ps maximum step and 16.916 and 17.598 ns at 2 ps for the
+same two samples at slow. `make lead-effect` gave 2.4537 GHz at tt with the transformer's leads
+and 2.4718 GHz with them shorted. `make sweep` gave code 3 from 2.412 to 2.487 GHz at tt,
+2.313 to 2.383 GHz at slow and 2.515 to 2.595 GHz at fast over Vtune 0.1 to 1.1 V, rising at
+every 0.1 V step by 21 to 99 MHz/V. `make crossings` is recorded in `doc/crossings.rst`.
 
 ## Model and datasheet
 
@@ -253,13 +292,15 @@ Verilator, and compares it with whole-circuit runs at every code at Vtune 0.1, 0
 and at codes 0, 3 and 7 at those Vtune values at vdd 0.5 and 0.6 V, where it also prints the
 transistors' pushing beside the model's. The datasheet, `doc/datasheet.rst`, gives the
 electrical characteristics over the corners with the source and run of each figure, the waits
-after en and after a band change, pushing beside Kvco with the core rail's ripple and noise
-requirement, the fitted parameters, Kvco per band and the area.
+after en and after a band change, the phase noise with every line into the tank, pushing beside
+Kvco, what vdd, vbuf, iref and vtune must hold, the fitted parameters, Kvco per band and the
+area.
 
 ## Use
 
 The project needs ngspice (45 is used here), Magic with the SKY130A PDK under `PDK_ROOT`
-(default `/opt/pdk`), Icarus Verilog and Verilator for the model, Python 3, GNU make and
+(default `/opt/pdk`), Icarus Verilog (12 or 13) and Verilator (5.032 or 5.046) for the model, the
+versions that its tests were run with, Python 3, GNU make and
 patch, and `signoff`, the project's sign-off tool,
 which it does not provide. Only a run whose last line reads SIGNOFF PASS is signed off. A last
 line of SIGNOFF OPEN means that every failure is on the pending list, `signoff/pending`.
@@ -278,10 +319,12 @@ virtual environment under `build/venv` and installs pytest into it when it is mi
 distribution's own python3 refuses pip installs (`make test PYTHON3=/usr/bin/python3` picks the
 interpreter that the environment is made from). `bash .ci/run` installs any missing tool, runs
 `make layout` and `make test`, then `signoff run` on each configuration in `signoff/`, as CI
-does, and prints its wall and CPU time. On the 8-core machine here a clean clone took 1825 s
-and 144 CPU minutes, against an aim of 110 CPU minutes that it does not meet. The model bench
-took 41 of them, the tuning plane about 25 and the start-up samples about 17. `make crossings`, `make sweep`, `make startup-step`,
-`make lead-effect` and `make settle-long` run the longer studies that CI leaves out, and
+does, and prints its wall and CPU time. On the 8-core machine here a clean clone took
+1199 s and 105.4 CPU minutes, within the 125 CPU minutes aimed at. `make test` also passes
+with `/usr/bin` first on the path, which gives the distribution's Icarus 12.0 and Verilator
+5.032. `make crossings`, `make sweep`, `make startup-step`, `make settle-step`, `make
+band-step-long`, `make lead-effect` and `make settle-long` run the longer studies that CI
+leaves out, and
 `make layout-png` redraws the layout plot with KLayout. `make model-fit` fits the model at the
 three corners, `make model-sweep` runs it over the whole tuning plane and supply range with
 those parameters, and `make plots` redraws the datasheet's plots from both, after installing
@@ -293,7 +336,7 @@ matplotlib into the same environment.
 |---|---|
 | `spice/` | the blocks |
 | `layout/` | the core's layout script, the script that plots it and `balance.py`, which reads the extracted capacitance of the mirrored nets |
-| `benches/` | ngspice testbenches, `measure.py`, which takes the figures from their tables, the tuning plane's and the model's command benches, and the crossings' configuration |
+| `benches/` | ngspice testbenches, `measure.py`, which takes the figures from their tables, the command benches of the tuning plane, the phase noise, the settling and the model, and the configurations of the crossings and the studies |
 | `signoff/` | the configurations of the whole circuit and of the drawn core, the copied limits and the pending list |
 | `tests/` | tests of the measurements, the start-up check on an unbiased copy, planted faults, and the inputs the tests write in `tests/cases/` |
 | `model/` | the real-number SystemVerilog model, its testbench, the script that runs it in Icarus or Verilator, and its sweeps |
