@@ -36,10 +36,11 @@ xvvar_clear vvar_diode enb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12
 * varactor gate filter and buffer
 * The diodes and their current source carry about 55 nV/rtHz at 1 MHz, which the varactors turn
 * into phase noise. An lvt pfet held off, with its gate and well on vvar_diode, is a resistor of
-* gigaohms at the few millivolts that it ever sees, so with 2 pF the corner lies at a few hertz.
-* A buffer drives vvar from this quiet node, because the varactor gates draw about 12 fC when the
-* swing starts and about 30 nA of gate current at fast. The filter is bypassed from en until the
-* timer below trips, so the quiet node follows the diodes while they settle.
+* gigaohms at the few millivolts that it ever sees, so with 2 pF the corner lies at about 1 Hz at
+* tt and under 300 Hz at fast. A buffer drives vvar from this quiet node, because the varactor
+* gates draw about 12 fC when the swing starts and about 30 nA of gate current at fast. The
+* filter is bypassed from en until the timer below trips, so the quiet node follows the diodes
+* while they settle.
 xquiet_res quiet vvar_diode vvar_diode vvar_diode sky130_fd_pr__pfet_01v8_lvt w=0.42 l=4 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ subthreshold either way, with no channel charge to hand back
 xfilter_cap quiet vss sky130_fd_pr__cap_mim_m3_1 w=31 l=31 $ 2 pF
 xbypass quiet settling_b vvar_diode vvar_diode sky130_fd_pr__pfet_01v8_lvt w=10 l=0.35 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ lvt in a well of its own on vvar_diode, so it is well on at 1.1 V, about 1.5 kohm; it starts to conduct as the diodes pass 0.5 V
@@ -48,9 +49,9 @@ xbuffer quiet vvar vvar vbias en enb vbuf vss alcora_vvar_buffer
 
 * bypass timer
 * A small copy of the mirror charges the timer, so it starts once the bias is up and trips the
-* inverter 230 to 300 ns after en, when vvar has settled to well under a millivolt. The timer
-* is cleared while disabled, so every enable starts with the bypass closed.
-xtimer_source timer mirror vbuf vbuf sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ about 1 uA
+* inverter 190 to 275 ns after en, when the diodes have settled to well under a millivolt. The
+* timer is cleared while disabled, so every enable starts with the bypass closed.
+xtimer_source timer mirror vbuf vbuf sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ about 2 uA
 xtimer_cap timer vss sky130_fd_pr__cap_mim_m3_1 w=15 l=15 $ 0.45 pF
 xtimer_clear timer enb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xsettling_n settling timer vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ long, so the slow ramp draws little through both devices
@@ -60,7 +61,7 @@ xsettling_bp settling_b settling vbuf vbuf sky130_fd_pr__pfet_01v8 w=0.84 l=0.15
 
 * off-node bias of the bank
 * This diode sits near its zero temperature coefficient point, so voff holds 0.7 to 0.8 V.
-xmirror_voff1 voff mirror vbuf vbuf sky130_fd_pr__pfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ about 30 uA at tt charges voff and fourteen off nodes within about 50 ns of en
+xmirror_voff1 voff mirror vbuf vbuf sky130_fd_pr__pfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ about 30 uA at tt, twice the former current, so fourteen off nodes follow voff at slow
 xmirror_voff2 voff mirror vbuf vbuf sky130_fd_pr__pfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
 xvoff_diode voff voff vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 m=8 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 4 uA per um
 xvoff_cap voff vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10 $ 0.2 pF

@@ -204,11 +204,12 @@ flavour fed from a mirror of the replica current. The diodes and their current s
 about 55 nV/rtHz at 1 MHz, and the varactors turn the noise of their gate-to-tune voltage into
 phase noise at -78 MHz/V at code 3 and -94 MHz/V at code 0, so vvar is taken from a quiet node
 instead. An lvt pfet held off, with its gate and well on the diode node, joins that node to the
-diodes as a resistor of gigaohms, and 2 pF on it puts the filter's corner at a few hertz. A
-unity-gain amplifier of 190 uA (`alcora_vvar_buffer`) drives vvar from the quiet node, because
-the varactor gates draw about 12 fC when the swing starts and about 30 nA of gate current at
-fast, which a filtered vvar could not supply. Four copies of the replica feed the mirror, so
-the mirror gates slew within about 30 ns and the copies' noise is multiplied by about 6.
+diodes as a resistor of gigaohms, and 2 pF on it puts the filter's corner at about 1 Hz at tt
+and under 300 Hz at fast. A unity-gain amplifier of 190 uA (`alcora_vvar_buffer`) drives vvar
+from the quiet node, because the varactor gates draw about 12 fC when the swing starts and about
+30 nA of gate current at fast, which a filtered vvar could not supply. Four copies of the
+replica feed the mirror, so the mirror gates slew within about 30 ns and the copies' noise is
+multiplied by about 6.
 
 The filter is bypassed from en by an lvt pfet until a timer, charged by a copy of the mirror,
 trips 189 to 273 ns after en over the three corners. By then the diodes have settled, and the
