@@ -506,13 +506,13 @@ def bench_tune(folder):
     return figures
 
 
-def tank_leeson(folder):
-    """Leeson figure at 1 MHz of one state's tank, from its admittance, noise and amplitude tables."""
+def tank_leeson(folder, table):
+    """Leeson figure at 1 MHz of one state's tank, from its admittance and noise tables and the
+    amplitude of its plain kicked run, table."""
     off = read_table(os.path.join(folder, "admittance_off.dat"))
     f0, conductance, q = resonance(column(off, "frequency"), impedance(off))
     noise = read_table(os.path.join(folder, "noise.dat"))
     current = interpolate(column(noise, "frequency"), column(noise, "in"), f0)
-    table = read_table(os.path.join(folder, "kicked_base.dat"))
     time = column(table, "time")
     amplitude = mean_peak(peaks(time, column(table, "tank_d")), KICK_START, time[-1])
     kelvin = float(os.environ.get("SIGNOFF_TEMP", "27")) + 273.15
@@ -589,9 +589,10 @@ def density_at(folder, line, offset=OFFSET):
 
 def noise_state(folder):
     """Tank and line figures of one band code."""
-    figures = tank_leeson(folder)
+    plain = read_table(os.path.join(folder, "kicked_base.dat"))
+    figures = tank_leeson(folder, plain)
     probes = {line: f"{line}_line" for line in LINES}
-    base = kicked(read_table(os.path.join(folder, "kicked_base.dat")), probes)
+    base = kicked(plain, probes)
     steps = {line: kicked(read_table(os.path.join(folder, f"kicked_{line}.dat")), probes) for line in LINES}
     shares = []
     found = sensitivities(base, steps, LINES)
@@ -720,10 +721,6 @@ def loop_figures(folder):
     gain = [complex(r, i) for r, i in zip(column(loop, "gain_re"), column(loop, "gain_im"))]
     margin, unity = phase_margin(column(loop, "frequency"), gain)
     return {"loop_pm_deg": margin, "loop_ugf_mhz": unity * 1e-6, "loop_dc_db": 20 * math.log10(abs(gain[0]))}
-
-
-def bench_vvar_buffer(folder):
-    return loop_figures(folder)
 
 
 def bench_buffer(folder):
@@ -954,7 +951,7 @@ FAILING = {
 }
 BENCHES = {"core": bench_core, "vco": bench_vco, "startup": bench_startup, "tune": bench_tune, "noise": bench_noise,
            "sweep": bench_sweep, "bias": bench_bias,
-           "buffer": bench_buffer, "vvar_buffer": bench_vvar_buffer, "xfmr": bench_xfmr, "bank": bench_bank,
+           "buffer": bench_buffer, "vvar_buffer": loop_figures, "xfmr": bench_xfmr, "bank": bench_bank,
            "settle": bench_settle, "settle_cold": bench_settle_cold, "band_step": bench_band_step,
            "band_step_windows": bench_band_step_windows}
 

@@ -10,17 +10,25 @@ from measure import MeasureError
 CELLS = "$PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
 
 
-def corner_deck(template, header, netlist, root, code):
-    """A bench deck with the kit's cells replaced by the corner's header and netlist, at the code."""
-    if template.count(f".include {CELLS}") != 1 or template.count(".param code=") != 1:
-        raise MeasureError("a deck no longer has the lines that its command bench replaces")
+def corner_netlist(template, header, netlist, root):
+    """A bench deck with the kit's cells replaced by the corner's header and netlist, and the
+    project's root in place of $ROOT."""
+    if template.count(f".include {CELLS}") != 1:
+        raise MeasureError("a deck no longer has the kit's cells that its command bench replaces")
     text = template.replace(f".include {CELLS}", f".include {header}\n.include {netlist}")
+    return text.replace("$ROOT", root)
+
+
+def corner_deck(template, header, netlist, root, code):
+    """corner_netlist's deck at the band code."""
+    if template.count(".param code=") != 1:
+        raise MeasureError("a deck no longer has the .param code= line that its command bench replaces")
+    text = corner_netlist(template, header, netlist, root)
     start = text.index(".param code=") + len(".param code=")
     end = start
     while end < len(text) and not text[end].isspace():
         end += 1
-    text = text[:start] + str(code) + text[end:]
-    return text.replace("$ROOT", root)
+    return text[:start] + str(code) + text[end:]
 
 
 def ngspice(folder, deck):

@@ -11,18 +11,16 @@ import spice_run  # noqa: E402
 
 GROUPS = ((0, 1, 2), (3, 4, 5), (6, 7))
 ALL_CODES = "foreach code 0 1 2 3 4 5 6 7"
-CELLS = "$PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
 
 
 def group_deck(template, header, netlist, root, folder, codes):
     """The tune deck with the kit's cells replaced by the corner's header and netlist, only the
     given codes, and its tables written into folder."""
-    if template.count(ALL_CODES) != 1 or template.count(f".include {CELLS}") != 1:
-        raise measure.MeasureError("benches/tune.sp no longer has the lines that the split replaces")
-    deck = template.replace(f".include {CELLS}", f".include {header}\n.include {netlist}")
+    if template.count(ALL_CODES) != 1:
+        raise measure.MeasureError("benches/tune.sp no longer has the loop that the split replaces")
+    deck = spice_run.corner_netlist(template, header, netlist, root)
     deck = deck.replace(ALL_CODES, "foreach code " + " ".join(str(code) for code in codes))
-    deck = deck.replace("wrdata ", f"wrdata {folder}/")
-    return deck.replace("$ROOT", root)
+    return deck.replace("wrdata ", f"wrdata {folder}/")
 
 
 def bench(folder, header, netlist, root):
