@@ -43,7 +43,7 @@ xvvar_clear vvar_diode enb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12
 * while they settle.
 xquiet_res quiet vvar_diode vvar_diode vvar_diode sky130_fd_pr__pfet_01v8_lvt w=0.42 l=4 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ subthreshold either way, with no channel charge to hand back
 xfilter_cap quiet vss sky130_fd_pr__cap_mim_m3_1 w=31 l=31 $ 2 pF
-xbypass quiet settling_b vvar_diode vvar_diode sky130_fd_pr__pfet_01v8_lvt w=10 l=0.35 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ lvt in a well of its own on vvar_diode, so it is well on at 1.1 V, about 1.5 kohm; it starts to conduct as the diodes pass 0.5 V
+xbypass quiet settling_b vvar_diode vvar_diode sky130_fd_pr__pfet_01v8_lvt w=10 l=0.35 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ lvt in a well of its own on vvar_diode, so it is well on at 1.1 V, about 1.5 kohm at tt; it starts to conduct as the diodes pass 0.5 V
 xbypass_dummy quiet settling quiet vvar_diode sky130_fd_pr__pfet_01v8_lvt w=5 l=0.35 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ half size and driven the other way, so it takes back the channel charge that xbypass leaves as it opens
 xbuffer quiet vvar vvar vbias en enb vbuf vss alcora_vvar_buffer
 
@@ -51,7 +51,7 @@ xbuffer quiet vvar vvar vbias en enb vbuf vss alcora_vvar_buffer
 * A small copy of the mirror charges the timer, so it starts once the bias is up and trips the
 * inverter 190 to 275 ns after en, when the diodes have settled to well under a millivolt. The
 * timer is cleared while disabled, so every enable starts with the bypass closed.
-xtimer_source timer mirror vbuf vbuf sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ about 2 uA
+xtimer_source timer mirror vbuf vbuf sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ about 2 uA at tt
 xtimer_cap timer vss sky130_fd_pr__cap_mim_m3_1 w=15 l=15 $ 0.45 pF
 xtimer_clear timer enb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xsettling_n settling timer vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ long, so the slow ramp draws little through both devices
