@@ -1,9 +1,9 @@
 CONFIG := signoff/alcora.toml
 PDK_ROOT ?= /opt/pdk
-BENCHES := xfmr buffer vvar_buffer bias vco tune startup noise bank settle settle_cold band_step
+BENCHES := xfmr buffer vvar_buffer bias vco tune startup noise bank settle settle_cold band_step prescaler prescaler_sweep logic model closed_loop flow
 COPY = rm -rf $(1) && mkdir -p $(1) && git ls-files | tar -cT - | tar -xC $(1)
 
-.PHONY: test typical signoff sweep startup-step settle-step lead-effect crossings layout layout-png model-fit model-sweep plots settle-long band-step-long
+.PHONY: test typical signoff sweep startup-step settle-step lead-effect crossings layout layout-png model-fit model-sweep plots settle-long band-step-long closed-loop
 
 # what the tests and plots import goes into a virtual environment under build/, because a
 # distribution's own python3 refuses pip installs into it
@@ -30,7 +30,7 @@ sweep: layout
 # each block's shortest bench at the crossings of process, supply, temperature and passives
 CROSSINGS := fast_hot_low,fast_cold_high,slow_hot,slow_passives_low,fast_passives_high
 crossings: layout
-	signoff sim benches/crossings.toml xfmr buffer vvar_buffer bias vco tune startup --corner $(CROSSINGS) --samples 0 -j 4 --out build/crossings
+	signoff sim benches/crossings.toml xfmr buffer vvar_buffer bias vco tune startup prescaler_sweep --corner $(CROSSINGS) --samples 0 -j 4 --out build/crossings
 
 # t90 at a 4 ps and a 2 ps maximum step, same two mismatch samples at slow
 startup-step: layout
@@ -78,6 +78,11 @@ band-step-long: layout
 	cd build/copy/band && signoff sim $(CONFIG) band_step --corner slow --samples 0 --out ../../band_step_long
 	python3 benches/measure.py band_step_windows --dir build/band_step_long/spec/band_step/slow
 
+# the search through d_cosim around the whole circuit at three targets and three corners, each
+# corner's targets and model codes in benches/closed_loop.py; CI runs the middle target at tt
+closed-loop: layout
+	signoff sim benches/studies.toml closed_loop_all --corner tt,slow,fast --samples 0 -j 2 --out build/closed_loop
+
 # model parameters at each corner, fitted and compared on the extracted core
 model-fit: layout
 	signoff sim $(CONFIG) model --corner tt,slow,fast --samples 0 -j 2 --out build/model
@@ -105,3 +110,17 @@ layout:
 
 layout-png: layout
 	klayout -zz -r layout/png.py -rd gds=build/layout/alcora_core.gds -rd png=doc/alcora_core_layout.png
+
+# the band-select search through OpenROAD-flow-scripts, built afresh under FLOW_WORK, because
+# ORFS does not rebuild after a change to flow/; make lvs fails as installed, so the flow stops at finish
+FLOW_HOME ?= /opt/orfs/flow
+FLOW_WORK ?= build/flow
+FLOW_CORES ?= 2
+FLOW_RTL ?= $(wildcard rtl/*.sv)
+
+.PHONY: flow
+flow:
+	test -n "$(FLOW_RTL)"
+	rm -rf $(addprefix $(FLOW_WORK)/,logs objects reports results)
+	$(MAKE) -C $(FLOW_HOME) --no-print-directory DESIGN_CONFIG=$(CURDIR)/flow/config.mk \
+		WORK_HOME=$(abspath $(FLOW_WORK)) NUM_CORES=$(FLOW_CORES) VERILOG_FILES="$(abspath $(FLOW_RTL))" finish

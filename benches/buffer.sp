@@ -19,6 +19,19 @@ ren en_source en 1k
 xdut tank out en vbuf 0 alcora_buffer
 xff out 0 0 0 vload vload q sky130_fd_sc_hd__dfxtp_1
 
+* prescaler on out and on a second buffer's output from the opposite tank phase, each on a rail
+* of its own
+vtank_n tank_n_source 0 dc {vdd} sin({vdd} -0.7 2.44g)
+rtank_n tank_n_source tank_n 300
+vother vother 0 {vbuf}
+xdut_n tank_n out_n en vother 0 alcora_buffer
+xff_n out_n 0 0 0 vload vload q_n sky130_fd_sc_hd__dfxtp_1
+vpre vpre 0 {vbuf}
+xprescaler out out_n en div_p div_n fb vpre 0 alcora_prescaler
+xff_div_p div_p 0 0 0 vload vload q_div_p sky130_fd_sc_hd__dfxtp_1
+xff_div_n div_n 0 0 0 vload vload q_div_n sky130_fd_sc_hd__dfxtp_1
+xff_fb fb 0 0 0 vload vload q_fb sky130_fd_sc_hd__dfxtp_1
+
 * loop gain copy on a quiet tank node
 vquiet quiet_source 0 dc {vdd} ac 0
 rquiet quiet_source quiet 300

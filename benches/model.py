@@ -25,6 +25,11 @@ KNOTS = len(PUSHING_POINTS)
 REFERENCE_CODE = 3
 JOBS = 3
 
+# the loop's Vtune range, and the plane's steepest fall with temperature, slow against slow and
+# hot and fast at 0 C against fast
+VTUNE_ENDS = (0.1, 1.1)
+PLANE_FALL_MHZ_PER_C = 0.44
+
 # the pushing row: 20% of the transistors' change, or 0.5 MHz where that is larger
 PUSHING_TOLERANCE = 0.2
 PUSHING_FLOOR_HZ = 0.5e6
@@ -387,6 +392,34 @@ def write_csv(path, header, rows):
                                   for value in row) + "\n")
 
 
+def search_figures(parameters, folder, root, vdd, vbuf):
+    """The band-select search over the nominal targets on this fit, in both simulators, and how
+    far the die may warm or cool after it before Vtune leaves 0.1 to 1.1 V."""
+    sys.path.insert(0, os.path.join(root, "rtl"))
+    import search
+
+    targets = search.nominal_targets()
+    with concurrent.futures.ThreadPoolExecutor(2) as pool:
+        jobs = {name: pool.submit(search.run, parameters, targets, name, os.path.join(folder, name), vdd, vbuf,
+                                  frequency=frequency)
+                for name in search.SIMULATORS}
+        runs = {name: job.result() for name, job in jobs.items()}
+    rows = runs["icarus"][0]
+    warming = min(frequency(parameters, row["band"], VTUNE_ENDS[1], vdd) - row["target_hz"] for row in rows)
+    cooling = min(row["target_hz"] - frequency(parameters, row["band"], VTUNE_ENDS[0], vdd) for row in rows)
+    return {
+        "search_misses": max(summary["search_misses"] for _, summary in runs.values()),
+        "search_simulator_differences": len(search.differences(runs["icarus"][0], runs["verilator"][0])),
+        "search_margin_min_v": min(summary["search_margin_min_v"] for _, summary in runs.values()),
+        "search_longest_us": max(summary["search_longest_us"] for _, summary in runs.values()),
+        "search_out_of_range": max(summary["search_out_of_range"] for _, summary in runs.values()),
+        "search_warming_mhz": warming * 1e-6,
+        "search_warming_c": warming * 1e-6 / PLANE_FALL_MHZ_PER_C,
+        "search_cooling_mhz": cooling * 1e-6,
+        "search_cooling_c": cooling * 1e-6 / PLANE_FALL_MHZ_PER_C,
+    }
+
+
 def pushing_name(code, vtune, source):
     return f"pushing_code{code}_vtune{round(vtune * 1000)}mv_{source}_mhz_v"
 
@@ -442,6 +475,8 @@ def bench(folder, header, netlist, root, vdd, vbuf):
                    for row in rows])
         models[name] = {point: row["freq_hz"] for point, row in zip(compared, rows)}
         figures[f"clock_edges_{name}_pct"] = max(abs(row["freq_clk_hz"] / row["freq_hz"] - 1) * 100 for row in rows)
+
+    figures.update(search_figures(parameters, os.path.join(folder, "search"), root, vdd, vbuf))
 
     # frequency
     transistor = {point: results[point][0] for point in compared}
@@ -505,6 +540,7 @@ def main():
         print(f"model: {type(error).__name__}: {error}", file=sys.stderr)
         print(f"freq_err_pct = {measure.FAIL_HIGH:g}")
         print(f"pushing_error_ratio = {measure.FAIL_HIGH:g}")
+        print(f"search_misses = {measure.FAIL_HIGH:g}")
         return 1
     used = resource.getrusage(resource.RUSAGE_CHILDREN)
     figures["cpu_s"] = used.ru_utime + used.ru_stime

@@ -5,6 +5,7 @@ alcora whole circuit, band code 3, vtune 0.6 V, kicked with en held high
 * kicked from the operating point with en held high, about 1 V differential
 .param code=3 vt=0.6 enabled=1 seed_ua=36000 cold=0
 .include $ROOT/benches/fixture.inc
+.include $ROOT/benches/prescaler_load.inc
 
 .control
 set num_threads=1

@@ -13,7 +13,7 @@ import re
 import sys
 
 SPICE = os.path.join(os.path.dirname(os.path.abspath(__file__)), "..", "spice")
-BLOCKS = ("alcora_core", "alcora_bias", "alcora_tank_bias", "alcora_vvar_buffer", "alcora_buffer")
+BLOCKS = ("alcora_core", "alcora_bias", "alcora_tank_bias", "alcora_vvar_buffer", "alcora_buffer", "alcora_prescaler")
 DRAWN_CORE_UM2 = 8116.7
 
 # margins in um around the drawn body

@@ -196,3 +196,15 @@ were not run at the crossings.
 CI runs one of these crossings. ``fast_cold_high`` is the fast corner at 0 C, and the project
 rows ``oxide_stress_cold`` and ``tuning_low_cold`` in ``signoff/alcora.toml`` hold the tuning
 plane there, where the swing is largest and the band's bottom end has its least margin.
+
+Prescaler
+---------
+
+The ``prescaler_sweep`` bench ran once at the five crossings, outside ``make crossings`` but with
+the same configuration (``signoff sim benches/crossings.toml prescaler_sweep``, schematic, 2 ps
+step), and ``make crossings`` now runs it with the other benches. The prescaler divided every
+output period exactly from 2.0 to 3.32 GHz at all five. Its highest exactly divided frequency
+was 3.4745 GHz at ``slow_hot`` and ``slow_passives_low`` and 4.33 GHz or more at the three fast
+crossings, where the sweep ended first. The highest plane among the crossings is 2.791 GHz at
+``fast_cold_high``, and 1.2 times the plane's top is at most 3.318 GHz at the slow crossings
+(``slow_passives_low``) and 3.349 GHz at the fast ones.

@@ -889,6 +889,367 @@ The model's start-up delay at code 7 and Vtune 0.1 V, the startup bench's point,
 tt, 15.3 ns at slow and 12.7 ns at fast (same run). The startup bench gave 13.0 to 18.1 ns at
 slow over its 20 mismatch samples on the extracted core.
 
+Prescaler
+---------
+
+``alcora_prescaler`` divides the two clock pins for the synthesizer and for the band-select
+search. An hd flip-flop cannot do it at slow: a dfxbp_1 wired as a divide-by-two on clk_p
+divides by 4 at ss, 1.62 V, 0 C and 2.348 GHz, because the hd cells' minimum pulse widths at
+their slow corner (0.45 and 0.38 ns for dfxtp_1) put their ceiling near 1.2 GHz. The prescaler
+is therefore transistor level throughout. Its first stage is a differential master-slave of
+clocked CMOS latches, the master written while clk_p is high and the slave while clk_n is high,
+so the two clocks see the same load. Three divide-by-two stages of clocked inverters with
+minimum devices follow, each clocked from the stage before. While en is low the writes are off
+and every stage is held in one state, with div_p low, div_n high and fb low.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 12 74
+
+   * - Pin
+     - Direction
+     - Function
+   * - clk_p, clk_n
+     - input
+     - the VCO's clock pins
+   * - en
+     - input
+     - 1.8 V enable, as the VCO's
+   * - div_p, div_n
+     - output
+     - the VCO divided by 2, complementary, for the synthesizer's divider
+   * - fb
+     - output
+     - the VCO divided by D = 16, the search's fb_clk
+   * - vbuf, vss
+     - supply
+     - 1.62 to 1.98 V rail and ground
+
+.. list-table:: Prescaler, schematic, two clock buffers from a tank source into the prescaler, every output into an hd clock pin
+   :header-rows: 1
+   :widths: 40 12 12 12 8 16
+
+   * - Parameter
+     - tt
+     - slow
+     - fast
+     - Unit
+     - Bench
+   * - output periods not exactly divided, input swept 2.0 to 3.32 GHz
+     - 0
+     - 0
+     - 0
+     -
+     - prescaler_sweep
+   * - highest input frequency divided exactly
+     - 4.33 or more
+     - 3.475
+     - 4.33 or more
+     - GHz
+     - prescaler_sweep
+   * - the same over 20 mismatch samples at slow (row at least 3.077)
+     -
+     - 3.460 to 3.670
+     -
+     - GHz
+     - prescaler_sweep
+   * - power at 2.44 GHz (row at most 0.3 at tt)
+     - 0.244
+     - 0.171
+     - 0.325
+     - mW
+     - prescaler
+   * - duty cycle of div_p and div_n
+     - 51.1
+     - 51.9
+     - 50.6
+     - %
+     - prescaler
+   * - skew of div_n against div_p
+     - 9.3
+     - 15.2
+     - 18.3
+     - ps
+     - prescaler
+   * - current with en low and the clocks running
+     - 0.18
+     - 0.12
+     - 0.36
+     - uA
+     - prescaler
+
+The sweep runs a sine whose frequency rises linearly from 1.9 to 4.3 GHz over 48 ns through
+two copies of ``alcora_buffer``, so the prescaler sees the buffers' own edges. Its highest
+divided frequency moves in steps of about 30 MHz, one output period of the sweep, and "4.33
+or more" means that the sweep ended first. The figures were made with ``signoff sim
+signoff/alcora.toml prescaler prescaler_sweep`` at the three corners, the sweep at a 2 ps step.
+CI runs the sweep at a 4 ps step, which gave the same highest frequency at slow within 0.3 MHz
+on two samples. At the five crossings of ``doc/crossings.rst`` the prescaler divides exactly
+from 2.0 to 3.32 GHz, and the highest divided frequency is 3.475 GHz at ``slow_hot`` and
+``slow_passives_low`` (whose plane reaches 2.765 GHz, 1.2 times which is 3.318 GHz) and 4.33 GHz
+or more at the three fast ones (``signoff sim benches/crossings.toml prescaler_sweep``).
+
+The ``vco`` and ``buffer`` benches, which hold the rows at the clock pins (frequency, duty cycle
+and its mismatch, power, buffer settling), carry the prescaler on clk_p and clk_n, on a rail
+of its own, with each output into 2 fF (an hd clock pin is 1.5 fF in the Liberty). The other
+whole-circuit benches do not, because the tank sees the clock pins only through both inverters
+of each buffer. With the prescaler attached the clock at code 3 moved by at most 0.0004% at the
+three corners, the duty cycle by at most 0.24 points, and the VCO's power rose by 0.055 mW at
+tt, because the buffers drive the prescaler's clock gates (``vco`` bench, extracted, with each
+prescaler output into a flip-flop).
+
+Band-select search
+------------------
+
+``alcora_band_select`` (``rtl/``, synthesisable SystemVerilog) picks the band code whose tuning
+range reaches a synthesizer's target while the loop filter holds Vtune at 0.6 V. It counts the
+edges of fb (the VCO over 16) over a window of the reference clock, tries codes by a binary
+search, and compares each count with the target through fixed ratios that stand for the
+boundaries between neighbouring bands. ``rtl/README.md`` gives its states, the crossing and the
+ratio table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 18 12 70
+
+   * - Port
+     - Direction
+     - Function
+   * - clk_ref
+     - input
+     - reference clock, 32 MHz
+   * - rst_n
+     - input
+     - reset, asserted asynchronously and released through a synchroniser in each clock domain
+   * - start
+     - input
+     - a rising edge starts a search, and a new one during a search restarts it
+   * - fb_clk
+     - input
+     - the prescaler's fb, asynchronous to clk_ref
+   * - target[11:0]
+     - input
+     - fb_clk edges, rising and falling, expected over the fine window: round(2 f x 128 / (16 x 32 MHz)), 1220 at 2.44 GHz
+   * - band[2:0]
+     - output
+     - to band0 to band2
+   * - hold
+     - output
+     - high while searching, when the loop filter must hold Vtune at 0.6 V
+   * - done
+     - output
+     - the search has ended and band is valid; rises once a search and stays high until the next start
+   * - out_of_range
+     - output
+     - the target lies beyond an end of the plane, and band is the nearer end code
+
+After reset, band is 3 and hold, done and out_of_range are low. A count in a window T resolves
+D / 2T of VCO frequency, because both edges of fb_clk are counted: 16 MHz in the 0.5 us coarse
+window and 2 MHz in the 4 us fine window. The count crosses into clk_ref only after it has
+stopped: the window's gate enters the fb_clk domain through two flops and returns through two
+more as an acknowledge, and the count is read once the acknowledge has fallen. If fb_clk stops,
+the count reads as zero and the search ends with done and out_of_range.
+
+.. list-table:: Search timing at 32 MHz
+   :header-rows: 1
+   :widths: 40 30 30
+
+   * - Step
+     - Cycles
+     - Time
+   * - start synchronised and detected
+     - 3
+     - 94 ns
+   * - wait after each band change
+     - 5
+     - 156 ns
+   * - coarse count, three of them
+     - 16 each, and about 4 to read
+     - 0.5 us each
+   * - fine count at the coarse result
+     - 128, and about 4 to read
+     - 4 us
+   * - a second fine count, only when the result moves to code 0 or 7
+     - 128, and about 4 to read
+     - 4 us
+   * - final band wait, then hold falls and done rises
+     - 5
+     - 156 ns
+
+The coarse binary search ends within one code of the right one, because a coarse count's error
+of 1.5 edges (24 MHz) is less than the least fall of 40 MHz from one code to the next. The
+fine count then keeps that code or moves one code up or down. A boundary must lie where both
+neighbouring bands reach with Vtune 0.2 to 1.0 V. At slow that range is 9.6 to 14.2 MHz wide,
+and held at a fixed ratio to a band's count at all three corners it is 0.17 to 0.29% of the
+count either way of the ratio chosen, at least 3.8 MHz. The fine count's error of one edge and
+the target's rounding of half an edge together stay within 3 MHz. The ratios were set at the
+middle of those ranges from the model fits at tt, slow and fast (``make model-fit``).
+
+A search takes 6.9 us, or 11.1 us when the result moves to an end code and is counted again,
+against the limit of 20 us. The goal of 5 us is not reached, because the fine count needs 4 us
+for its 2 MHz. The plane falls by 0.36 to 0.44 MHz per degree as the die warms, which the loop
+follows with a higher Vtune. After a search for any target from 2.400 to 2.480 GHz the die may
+warm by at least 20 C at slow, 28 C at tt and 31 C at fast before the loop needs more than
+1.1 V, and cool by at least 20 C before it needs less than 0.1 V (``model`` bench, each
+corner's fit, at 0.44 MHz per degree). A synthesizer whose die moves further while locked should
+search again.
+
+.. list-table:: Search verification
+   :header-rows: 1
+   :widths: 44 14 14 14 14
+
+   * - Figure
+     - tt
+     - slow
+     - fast
+     - Source
+   * - targets 2.400 to 2.480 GHz (1 MHz steps) the chosen band cannot reach with Vtune 0.2 to 1.0 V (row at most 0)
+     - 0
+     - 0
+     - 0
+     - model
+   * - least Vtune margin to 0.2 or 1.0 V
+     - 0.116
+     - 0.098
+     - 0.071
+     - model
+   * - longest search (us)
+     - 6.89
+     - 6.89
+     - 6.92
+     - model
+   * - results that differ between Icarus and Verilator
+     - 0
+     - 0
+     - 0
+     - model
+
+The model figures come from the ``model`` bench's search, run in Icarus and in Verilator around
+the real-number model fitted at each corner, with a behavioural divide-by-16 whose starting
+phase is drawn from a fixed seed (``python3 rtl/search.py`` on the parameters of ``make
+model-fit``). The ``logic`` bench runs the search in Icarus on hand-written band tables: both
+edges of every overlap in the tt, slow, fast, zero-overlap, uneven and gap tables, targets beyond
+each end of the plane, and fb_clk stopped through a search. Two of its 106 cases miss: the edges
+beside the gap table's gap between codes 4 and 5, because a fixed ratio places the boundary
+inside the gap. A gap does not occur in this design's plane, and the cases stay in as listed
+misses. Every restart by a second start or by a reset at eight points of a search ends with
+done risen once on a band that reaches the second target, no output is unknown after reset
+(row ``band_select_reset``), and a counting window one cycle late is caught by row
+``band_select_nominal`` (planted fault).
+
+The search was laid out on sky130_fd_sc_hd by OpenROAD-flow-scripts (``make flow``, ``flow/``),
+repaired at the slow (ss, 100 C, 1.60 V) and fast (ff, -40 C, 1.95 V) Liberty corners, with
+fb_clk constrained at 1.2 times the plane's highest frequency over 16 (4.778 ns) and asynchronous
+to clk_ref. The ``flow`` bench times the routed design with OpenSTA one corner at a time, with
+the routed parasitics and a 5% derate. The flow's LVS step fails as installed and was not run.
+
+.. list-table:: Routed search, ``flow`` bench
+   :header-rows: 1
+   :widths: 60 20 20
+
+   * - Figure
+     - Value
+     - Unit
+   * - worst setup slack (slow corner)
+     - 0.494
+     - ns
+   * - worst hold slack (fast corner)
+     - 0.130
+     - ns
+   * - routing, DRC, antenna, slew, capacitance and fanout violations
+     - 0
+     -
+   * - cells, without taps and fill
+     - 1728
+     -
+   * - cell area
+     - 14604
+     - um2
+   * - targets missed, restarts failed and outputs unknown after reset, routed netlist in the logic testbench
+     - 0
+     -
+
+The search was also closed around the transistor VCO. The ``closed_loop`` bench runs the RTL
+through ngspice's d_cosim in Icarus around the whole circuit on the extracted core, with Vtune
+held at 0.6 V, the band pins driven from the search and fb_clk taken from the prescaler's
+transistor fb output. To fit a run of about 2.6 us, clk_ref runs at 128 MHz with 32 and
+128-cycle windows (0.25 and 1 us, against the product's 0.5 and 4 us) and a 9-cycle (70 ns)
+wait after a band change, within which a band change at slow settles to 0.1% (``make
+band-step-long``). The targets lie 15 MHz or more from every boundary of the model fitted at the
+corner, so that the shorter windows' resolution cannot move the choice. The clock is read 150 ns
+after done, still at Vtune 0.6 V, so it differs from the target by up to the band's reach.
+
+.. list-table:: Search around the whole circuit, extracted core, ``make closed-loop``
+   :header-rows: 1
+   :widths: 12 16 16 16 22 18
+
+   * - Corner
+     - Target (GHz)
+     - Code chosen
+     - Code of the model
+     - Clock at Vtune 0.6 V (GHz)
+     - Search (us)
+   * - tt
+     - 2.400
+     - 4
+     - 4
+     - 2.4043
+     - 2.30
+   * - tt
+     - 2.445
+     - 3
+     - 3
+     - 2.4524
+     - 2.29
+   * - tt
+     - 2.495
+     - 2
+     - 2
+     - 2.5037
+     - 2.29
+   * - slow
+     - 2.400
+     - 2
+     - 2
+     - 2.4063
+     - 2.31
+   * - slow
+     - 2.455
+     - 1
+     - 1
+     - 2.4631
+     - 2.31
+   * - slow
+     - 2.510
+     - 0
+     - 0
+     - 2.5246
+     - 2.31
+   * - fast
+     - 2.420
+     - 6
+     - 6
+     - 2.4233
+     - 2.31
+   * - fast
+     - 2.460
+     - 5
+     - 5
+     - 2.4652
+     - 2.29
+   * - fast
+     - 2.503
+     - 4
+     - 4
+     - 2.5095
+     - 2.29
+
+Every search chose the model's code, with out_of_range low. Row ``band_select_closed_loop``
+runs the target near 2.44 GHz at tt in CI, because each run costs about 16 CPU minutes, and
+``make closed-loop`` runs all three targets at the three corners. The tt rows above come from
+the same bench and settings run at tt with all three targets (``signoff sim`` of the bench at
+tt), and the slow and fast rows from ``make closed-loop`` at those corners.
+
 Area
 ----
 
@@ -914,6 +1275,12 @@ Area
    * - alcora_buffer, each of two
      - 588
      - estimated from its devices
+   * - alcora_prescaler
+     - 230
+     - estimated from its devices
+   * - alcora_band_select
+     - 14604
+     - cell area of the routed search on sky130_fd_sc_hd, in a 49818 um2 die at 30% utilisation (``flow`` bench)
    * - alcora_xfmr
      -
      - lumped model, not drawn

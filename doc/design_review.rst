@@ -9,8 +9,9 @@ covers it. A second review, held on the first whole circuit, added findings 15 t
 findings 20 and 21 are the checks that came with the drawn core, and 22 to 24 those that came
 with the real-number model. A review of the signed-off design, run as a synthesizer would use
 the VCO, added findings 25 to 33, and a review of the next work orders findings 34 to 38, of
-which 34 bears on the design as it stands. A review of the settled design added findings 39 to
-45. Figures quoted here come from the runs named in the
+which 34 bears on the design as it stands, and 33, 35 and 38 on the band-select work. A review
+of the settled design added findings 39 to 45, and findings 46 to 53 are the cases of the
+band-select search's testbenches. Figures quoted here come from the runs named in the
 results table of the README, on the extracted core unless stated.
 
 .. list-table::
@@ -312,8 +313,11 @@ results table of the README, on the extracted core unless stated.
    * - 33
      - An hd flip-flop cannot be the synthesizer's first divider at slow.
      - medium
-     - A transistor-level prescaler, with the band-select work.
-     - Not built yet; the band-select rows stand in ``signoff/pending``.
+     - A transistor-level prescaler, ``alcora_prescaler``, whose first stage is a differential
+       master-slave clocked by clk_p and clk_n.
+     - Rows ``prescaler_division`` (every corner, 2.0 to 3.32 GHz) and
+       ``prescaler_frequency_mismatch`` (20 samples at slow, 3.460 to 3.670 GHz against
+       3.077), the crossings run, and the planted fault ``prescaler_slave_phase``.
    * - 34
      - Measuring every figure 250 ns after en would make each kicked run about 270 ns, and a
        kicked run from the en-low operating point starts with every bias node at 0 V once the
@@ -322,6 +326,26 @@ results table of the README, on the extracted core unless stated.
      - Kicked benches start from the operating point with en high and measure 30 ns after the
        kick. Only the start-up and settling benches start at en.
      - Rows ``kicked_clock`` and ``kicked_tank`` at every corner.
+   * - 35
+     - Counting the synthesizer's divider output resolves 4 MHz only over 19 us a code, counting
+       half the VCO exceeds the hd cells' ceiling at slow, and nothing measured the wait after a
+       band change.
+     - high
+     - The prescaler gives fb at the VCO over 16; both edges are counted, 2 MHz in a 4 us fine
+       window after three 0.5 us coarse ones; the flow clocks fb_clk at 4.778 ns; the
+       ``band_step`` bench steps the code.
+     - Rows ``band_select_setup`` (0.494 ns) and ``band_select_search`` (longest search
+       6.92 us), the ``band_step`` bench's band-change wait.
+   * - 38
+     - The order for the search had no derate, a reset test of done and band only, no fault in
+       the logic, and tables committed from an earlier fit.
+     - high
+     - The ``model`` bench runs the search on its own fit at each corner, the reset test counts
+       every unknown output bit in Icarus, the flow times with a 5% derate at the slow and fast
+       Liberty corners, and a logic fault is planted.
+     - Rows ``band_select_search``, ``band_select_reset``, ``band_select_setup``,
+       ``band_select_hold``, ``band_select_routing`` and the planted fault
+       ``band_select_window_late``.
    * - 39
      - The bias lines set the phase noise and the printed figure could not see them. At tt, code
        3, the varactor control carried 98.7 nV/rtHz at 1 MHz, mostly the copy's and the mirror
@@ -388,3 +412,51 @@ results table of the README, on the extracted core unless stated.
      - Lines read into a vector, a static measuring task, the first-edge timeout in whole
        picoseconds.
      - ``make test`` passes with ``/usr/bin`` first on the path, which gives those versions.
+   * - 46
+     - A target at either edge of an overlap of two bands picks a band that cannot reach it.
+     - medium
+     - Boundaries at the middle of the range that both bands reach at all three corners.
+     - ``logic`` bench, both edges of every overlap of the tt, slow, fast and uneven tables:
+       no miss.
+   * - 47
+     - Two bands that only touch (an overlap of zero) leave no room for a boundary.
+     - low
+     - The same ratios; the boundary lands on the shared edge within the counts' resolution.
+     - ``logic`` bench, zero-overlap table: no miss.
+   * - 48
+     - Bands shifted to slow or fast, or unevenly spaced, move the boundaries away from fixed
+       ratios.
+     - medium
+     - Ratios taken where they hold at tt, slow and fast together.
+     - ``logic`` bench, slow, fast and uneven tables: no miss; ``model`` bench at each corner.
+   * - 49
+     - A target beyond an end of the plane, or in a gap between two bands, has no band that
+       reaches it.
+     - low
+     - out_of_range at the nearer end code; inside a gap one of the two bands beside it.
+     - ``logic`` bench: both ends flagged at every table. The gap table's two edges beside the
+       gap miss and stay listed; this design's plane has no gap.
+   * - 50
+     - fb_clk stopped during a search would leave the search waiting for ever.
+     - medium
+     - A time-out on the acknowledge reads the count as zero, so the search ends with done and
+       out_of_range.
+     - ``logic`` bench, fb_clk stopped through two searches.
+   * - 51
+     - A start or a reset during a search can leave done twice, a stale band or an unknown
+       output.
+     - medium
+     - A start restarts the state machine, and a reset sets every output.
+     - Rows ``band_select_restart`` (16 restarts), ``band_select_reset`` and, on the routed
+       netlist, ``band_select_gates_restart`` and ``band_select_gates_reset``.
+   * - 52
+     - A slip in the logic (a counting window one cycle late) passes unnoticed.
+     - medium
+     - A planted fault as a patch to the RTL.
+     - Row ``band_select_nominal`` fails with it (81 misses).
+   * - 53
+     - The search picks a band on the model that the transistor VCO would not.
+     - medium
+     - The search run through d_cosim around the whole circuit on the extracted core, fb_clk
+       from the prescaler's transistors.
+     - Row ``band_select_closed_loop`` at tt; ``make closed-loop`` at slow and fast.

@@ -286,3 +286,37 @@ slow and fast). With the settling run at 8 ps and its kicked run at 4 ps, rows `
 and ``kicked_tank`` read 0.09%. Both runs of the ``settle`` bench now use 8 ps, and ``make
 settle-step`` shows their difference and the wait within 0.003% and 1 ns of the same bench at
 4 ps.
+
+Prescaler's first stage too slow at slow
+----------------------------------------
+
+A first stage with its clocked devices at 0.7 times their present size failed to divide above
+2.7 GHz at slow, against the 3.08 GHz that 1.2 times the plane's top at slow asks for. The write
+stack of a clocked CMOS latch must overcome the keepers within half a clock period at ss and
+1.62 V. At the present size (1.2 um tails) the prescaler divides to 3.475 GHz at slow through
+the clock buffers.
+
+Prescaler's flip-flop loads in every whole-circuit run
+------------------------------------------------------
+
+With the prescaler and an hd flip-flop on each of its three outputs added to the whole circuit,
+a ``vco`` run took 37.4 s of CPU against 20.7 s without it, and the closed-loop search would
+have cost about 45 CPU minutes a target. The outputs' flip-flops cost more than the prescaler.
+In the whole-circuit benches each output now drives 2 fF (25.9 s), the flip-flops stay in the
+prescaler's own benches, and only the benches with rows at the clock pins carry it.
+
+XSPICE bridges and the time step
+--------------------------------
+
+The first closed-loop run did not finish within its 25 minutes. A 200 ns piece of it took
+2.6 times as many time points as the same circuit without the bridges, and an ``adc_bridge``
+alone on a dc node did the same. ngspice sets the time step's error tolerance to XTRTOL, 1 by
+default, whenever XSPICE code models are present, against TRTOL's 7. The closed-loop deck sets
+``xtrtol=7``, which restored the analog circuit's own number of time points.
+
+Search counters on the stock adder map
+--------------------------------------
+
+With the flow's adder map, the fb_clk edge counters became a 12-bit half-adder chain that
+missed setup by 0.41 ns at the slow Liberty corner. The adder map is left out (``flow/config.mk``),
+and the counters meet setup with 0.49 ns to spare.

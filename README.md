@@ -9,6 +9,9 @@ with it, so the pair swings the tank beyond its rail. The gates are coupled to t
 drains through MIM capacitors and biased from a diode-connected replica fed by a 50 uA reference.
 The tank holds MOS varactors tuned from 0.1 to 1.1 V and a 3-bit switched MIM bank. Two
 AC-coupled, self-biased inverter buffers on the 1.8 V rail drive the synthesizer's flip-flops.
+A transistor-level prescaler divides the clock pins by 2 for the synthesizer and by 16 for a
+band-select search, synthesisable SystemVerilog that picks the band code for a target while the
+loop filter holds Vtune at 0.6 V.
 
 The IP is the set of transistor-level SPICE subcircuits under `spice/` and the layout script of
 the core under `layout/`. The transformer is a lumped model with series loss, substrate and
@@ -46,6 +49,8 @@ and the buffers are schematics.
 | alcora_bias | `spice/alcora_bias.spice` | replica finger and its 22 pF bypass, precharge of the bypass at start-up, enable logic, switch from the replica to the gate resistors |
 | alcora_buffer | `spice/alcora_buffer.spice` | MIM coupling, inverter self-biased through res_high_po, second inverter, enable |
 | alcora_vco | `spice/alcora_vco.spice` | top level, included by the testbenches |
+| alcora_prescaler | `spice/alcora_prescaler.spice` | differential master-slave of clocked CMOS latches on clk_p and clk_n (div_p, div_n at half the VCO), three clocked-inverter divide-by-two stages (fb at the VCO over 16), enable |
+| alcora_band_select | `rtl/*.sv` | band-select search: fb_clk edge counters, two-flop crossings, binary search over the codes with a fine count, boundary ratios; laid out by `make flow` on sky130_fd_sc_hd |
 | wire loads | `spice/alcora_core_wires.spice` | estimated wiring from the drawn core's edge to the transformer's leads and the buffers, named in the configuration's `spice.include` |
 
 ## Layout of the core
@@ -184,6 +189,22 @@ own rows compare the real-number model, and `doc/datasheet.rst` gives the rest o
 | model pushing error over its tolerance | at most 1 | 0.37 | 0.36 | 0.55 | model | model against extracted core |
 | model in Icarus against Verilator (%) | | 0 | 0 | 0 | model | model |
 | core area (um2) | at most 20000 | 8117 | | | | drawn core |
+| prescaler: output periods not divided exactly, 2.0 to 3.32 GHz | 0 | 0 | 0 | 0 | prescaler_sweep | schematic |
+| prescaler: highest input frequency divided exactly (GHz) | at least 3.077 at slow | 4.33 | 3.475 | 4.33 | prescaler_sweep | schematic |
+| the same, 20 mismatch samples (GHz) | at least 3.077 at slow | | 3.460 to 3.670 | | prescaler_sweep | schematic |
+| prescaler power at 2.44 GHz (mW) | at most 0.3 at tt | 0.244 | 0.171 | 0.325 | prescaler | schematic |
+| search: targets 2.400 to 2.480 GHz that the chosen band misses with Vtune 0.2 to 1.0 V | 0 | 0 | 0 | 0 | model | model |
+| search: least Vtune margin over those targets (V) | | 0.116 | 0.098 | 0.071 | model | model |
+| search: longest, start to done at 32 MHz (us) | at most 20, goal 5 | 6.89 | 6.89 | 6.92 | model | model |
+| search: Icarus against Verilator, results that differ | 0 | 0 | 0 | 0 | model | model |
+| search: 2.400 to 2.480 GHz on the tt band table, misses | 0 | 0 | | | logic | RTL |
+| search: hand-written cases missed, listed | | 2 of 106 | | | logic | RTL |
+| search: restarts that fail, and outputs unknown after reset | 0 | 0, 0 | | | logic | RTL |
+| routed search: worst setup and hold slack, slow and fast Liberty, 5% derate (ns) | at least 0 | 0.494, 0.130 | | | flow | routed |
+| routed search: routing, DRC, antenna, slew, capacitance and fanout violations | 0 | 0 | | | flow | routed |
+| routed search: cells and cell area (um2) | | 1728, 14604 | | | flow | routed |
+| routed netlist in the logic testbench: misses, restarts that fail, unknowns | 0 | 0, 0, 0 | | | flow | routed |
+| search around the whole circuit, 2.445 GHz: code chosen (model's code) | the model's | 3 (3) | | | closed_loop | extracted core |
 
 The oxide row also runs at fast and 0 C (1.60 V, row `oxide_stress_cold`), where the bands'
 bottom is 2.372 GHz (row `tuning_low_cold`) and an on bank switch holds 2.03 V, which the
@@ -299,11 +320,12 @@ area.
 
 ## Use
 
-The project needs ngspice (45 is used here), Magic with the SKY130A PDK under `PDK_ROOT`
-(default `/opt/pdk`), Icarus Verilog (12 or 13) and Verilator (5.032 or 5.046) for the model, the
-versions that its tests were run with, Python 3, GNU make and
-patch, and `signoff`, the project's sign-off tool,
-which it does not provide. Only a run whose last line reads SIGNOFF PASS is signed off. A last
+The project needs ngspice (45 is used here) with its d_cosim bridge to Icarus (`ivlng.so` and
+`ivlng.vpi` in ngspice's library folder), Magic with the SKY130A PDK under `PDK_ROOT` (default
+`/opt/pdk`), Icarus Verilog (12 or 13) and Verilator (5.032 or 5.046) for the model and the
+search, the versions that its tests were run with, OpenROAD-flow-scripts under `FLOW_HOME`
+(default `/opt/orfs/flow`) with its yosys, OpenROAD and OpenSTA for the search's flow, Python 3,
+GNU make and patch, and `signoff`, the project's sign-off tool, which it does not provide. Only a run whose last line reads SIGNOFF PASS is signed off. A last
 line of SIGNOFF OPEN means that every failure is on the pending list, `signoff/pending`.
 
 On a fresh machine with those installed, the whole circuit at typical, every testbench and its
@@ -337,8 +359,10 @@ matplotlib into the same environment.
 |---|---|
 | `spice/` | the blocks |
 | `layout/` | the core's layout script, the script that plots it and `balance.py`, which reads the extracted capacitance of the mirrored nets |
-| `benches/` | ngspice testbenches, `measure.py`, which takes the figures from their tables, the command benches of the tuning plane, the phase noise, the settling and the model, and the configurations of the crossings and the studies |
+| `benches/` | ngspice testbenches, `measure.py`, which takes the figures from their tables, the command benches of the tuning plane, the phase noise, the settling, the model, the search's logic, its flow and its closed loop, the prescaler's measurements, and the configurations of the crossings and the studies |
 | `signoff/` | the configurations of the whole circuit and of the drawn core, the copied limits and the pending list |
 | `tests/` | tests of the measurements, the start-up check on an unbiased copy, planted faults, and the inputs the tests write in `tests/cases/` |
 | `model/` | the real-number SystemVerilog model, its testbench, the script that runs it in Icarus or Verilator, and its sweeps |
+| `rtl/` | the band-select search, its testbenches around the model and on band tables (`rtl/tb/`), the script that runs it around the model, and its own README |
+| `flow/` | the OpenROAD-flow-scripts configuration of the search, its constraints and hooks |
 | `doc/` | the datasheet and its plots with the scripts that make them, the review table, the crossings, the design failures met, the layout plot and the core's balance table that `layout/balance.py` wrote |
