@@ -22,7 +22,7 @@ TARGETS = {
     "fast": ((2.420, 6), (2.460, 5), (2.503, 4)),
 }
 
-# a search costs about 12 CPU minutes, so the row runs the middle target and make closed-loop
+# a search costs about 13 CPU minutes, so the row runs the middle target and make closed-loop
 # all three
 CHOICES = {"middle": slice(1, 2), "all": slice(0, 3)}
 
@@ -42,8 +42,8 @@ SETTLED_AFTER = 150e-9
 LEAST_CYCLES = 200
 
 # a search that ends at code 0 or 7 may measure that code once more
-RUN = "tran 8p 2600n 0 8p"
-LONGER_RUN = "tran 8p 3700n 0 8p"
+RUN = "tran 16p 2600n 0 16p"
+LONGER_RUN = "tran 16p 3700n 0 16p"
 
 BAND_LINES = re.compile(r"^vband[012] band[012]_drive 0 pwl\(.*\)$", re.MULTILINE)
 FIXTURE = ".include $ROOT/benches/fixture.inc"

@@ -29,10 +29,12 @@ set wr_singlescale
 set wr_vecnames
 option numdgt=9
 * XSPICE's bridges set the time step's error tolerance to 1 against the analog default of 7,
-* which takes 2.6 times as many steps; the bridges' crossings stay within an 8 ps step at 7
+* which takes 2.6 times as many steps; the bridges' crossings stay within a step at 7
 option xtrtol=7
 save clk_p done out_of_range band0 band1 band2 vbuf
-tran 8p 2600n 0 8p
+* a 16 ps step reads the clock about 0.09% below an 8 ps one, far inside the 15 MHz that keeps
+* each target from a boundary, at three quarters of the time
+tran 16p 2600n 0 16p
 wrdata closed_loop.dat clk_p done out_of_range band0 band1 band2 vbuf
 .endc
 .end

@@ -36,9 +36,9 @@ foreach code 0 1 2 3 4 5 6 7
     wrdata admittance_on_{$code}_{$vt}.dat zr zi
     destroy all
 
-    * kicked run
+    * kicked run, at the settling runs' 8 ps step, which reads the clock about 0.1% below 4 ps
     reset
-    tran 4p 46n 0 4p
+    tran 8p 46n 0 8p
     let tank_p = v(xvco.tank_p)
     let tank_n = v(xvco.tank_n)
     let src_p = v(xvco.src_p)

@@ -898,7 +898,9 @@ divides by 4 at ss, 1.62 V, 0 C and 2.348 GHz, because the hd cells' minimum pul
 their slow corner (0.45 and 0.38 ns for dfxtp_1) put their ceiling near 1.2 GHz. The prescaler
 is therefore transistor level throughout. Its first stage is a differential master-slave of
 clocked CMOS latches, the master written while clk_p is high and the slave while clk_n is high,
-so the two clocks see the same load. Three divide-by-two stages of clocked inverters with
+so the two clocks see the same load. A TSPC stage is clocked from one phase and would load clk_p
+alone, and a current-mode latch pair at 3.3 GHz would need about 0.29 mW in the first stage
+alone. Three divide-by-two stages of clocked inverters with
 minimum devices follow, each clocked from the stage before. While en is low the writes are off
 and every stage is held in one state, with div_p low, div_n high and fb low.
 
@@ -1244,11 +1246,12 @@ after done, still at Vtune 0.6 V, so it differs from the target by up to the ban
      - 2.5095
      - 2.29
 
-Every search chose the model's code, with out_of_range low. Row ``band_select_closed_loop``
-runs the target near 2.44 GHz at tt in CI, because each run costs about 16 CPU minutes, and
-``make closed-loop`` runs all three targets at the three corners. The tt rows above come from
-the same bench and settings run at tt with all three targets (``signoff sim`` of the bench at
-tt), and the slow and fast rows from ``make closed-loop`` at those corners.
+Every search chose the model's code, with out_of_range low. These runs took an 8 ps step,
+about 16 CPU minutes each. The tt rows come from the bench run at tt with all three targets
+(``signoff sim``), and the slow and fast rows from ``make closed-loop`` at those corners. Row
+``band_select_closed_loop`` runs the target near 2.44 GHz at tt in CI at a 16 ps step, which
+costs 13 CPU minutes and reads the clock about 0.09% lower (2.4501 against 2.4524 GHz at
+2.445 GHz, code 3 both times). ``make closed-loop`` now runs the three targets at that step.
 
 Area
 ----

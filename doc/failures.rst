@@ -320,3 +320,13 @@ Search counters on the stock adder map
 With the flow's adder map, the fb_clk edge counters became a 12-bit half-adder chain that
 missed setup by 0.41 ns at the slow Liberty corner. The adder map is left out (``flow/config.mk``),
 and the counters meet setup with 0.49 ns to spare.
+
+CI over its CPU budget
+----------------------
+
+The first clean-clone CI with the prescaler, the search and its closed loop took 144.3 CPU
+minutes and 2341 s, against 135 minutes and about 30 minutes. The closed-loop run (about 16
+CPU minutes at an 8 ps step) started last and set the wall time, and the model bench had grown
+to 38 CPU minutes with the search in both simulators. The closed-loop bench now comes first in
+the configuration and runs at a 16 ps step (13 CPU minutes, its clock about 0.09% lower), and
+the tune bench runs at 8 ps as the settling runs do, which took 608 s of CPU for its two tt runs.

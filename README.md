@@ -256,7 +256,10 @@ the kick, the clock over 50 cycles and the tank over the 14 ns up to 46 ns. The 
 shows at each corner and at codes 3 and 0 that such a run reads the settled frequency within
 0.009%, at the clock pin and at the tank. It runs at an 8 ps step, which lowers the clock by
 about 0.1% in both of its runs alike; `make settle-step` runs it at 8 and 4 ps at slow and fast,
-and its differences and waits moved by at most 0.003% and 1 ns. Only the startup, startup_cold,
+and its differences and waits moved by at most 0.003% and 1 ns. The tune bench also runs at
+8 ps, to keep CI within its CPU budget: against its 4 ps runs at tt the plane's ends moved by
+0.04 and 0.07%, the least overlap by 0.06 MHz, the amplitude by 0.2 mV, the lowest source by
+2 mV and the largest oxide voltage by 0.5 mV, and the loop gain not at all. Only the startup, startup_cold,
 settle, settle_cold and band_step benches start from en low. The duty cycle measured this way is
 the settled one: measured from the first cycles after en, while the buffers' self-bias still
 settled, it had read 50.0% at tt, against 47.1% settled, which led to the resizing recorded in
