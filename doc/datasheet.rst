@@ -202,7 +202,8 @@ Electrical characteristics
 
 Unless a run is named, the figures come from ``signoff run signoff/alcora.toml``, which CI
 makes, and its benches at the three corners. Min and max are the least and largest of the
-three corners, and typ is tt.
+three corners, and typ is tt. The ``tune`` bench runs at an 8 ps step, which reads the plane's
+ends 0.04 to 0.07% lower than the 4 ps of the ``vco`` and ``model`` benches (tt).
 
 .. list-table::
    :header-rows: 1
@@ -224,22 +225,22 @@ three corners, and typ is tt.
      - vco
    * - lowest frequency, all codes at Vtune 0.1 to 1.1 V
      - 2.137
-     - 2.240
-     - 2.349
+     - 2.239
+     - 2.348
      - GHz
      - extracted
      - tune
    * - highest frequency, all codes at Vtune 0.1 to 1.1 V
-     - 2.564
-     - 2.661
-     - 2.761
+     - 2.562
+     - 2.659
+     - 2.758
      - GHz
      - extracted
      - tune
    * - least overlap of adjacent bands
-     - 15.4
-     - 20.8
-     - 26.9
+     - 15.5
+     - 20.9
+     - 27.2
      - MHz
      - extracted
      - tune
@@ -279,23 +280,23 @@ three corners, and typ is tt.
      - extracted
      - startup_cold
    * - duty cycle at clk_p and at clk_n
-     - 50.2
-     - 50.2
-     - 50.4
+     - 50.3
+     - 50.3
+     - 50.5
      - %
      - extracted
      - vco
    * - duty cycle at clk_p and at clk_n, 20 mismatch samples at slow
-     - 49.6
+     - 49.8
      -
-     - 50.7
+     - 50.9
      - %
      - extracted
      - vco
    * - power, core, bias and buffers
-     - 2.94
-     - 3.52
-     - 4.34
+     - 2.98
+     - 3.57
+     - 4.41
      - mW
      - extracted
      - vco
@@ -342,9 +343,9 @@ three corners, and typ is tt.
      - extracted
      - tune
    * - lowest source voltage
-     - -0.246
-     - -0.237
-     - -0.219
+     - -0.245
+     - -0.240
+     - -0.221
      - V
      - extracted
      - tune
@@ -385,7 +386,7 @@ three corners, and typ is tt.
      - model
 
 The oxide stress was also run at fast and 0 C, where the swing is largest (1.60 V, row
-``oxide_stress_cold``), and the bands' bottom there is 2.372 GHz (row ``tuning_low_cold``).
+``oxide_stress_cold``), and the bands' bottom there is 2.371 GHz (row ``tuning_low_cold``).
 ``doc/crossings.rst`` records the crossings of the ranges, run on this design.
 
 An on bank switch holds the bank driver's high level, vbuf, on its gate while its unit nodes
