@@ -1089,8 +1089,9 @@ the target's rounding of half an edge together stay within 3 MHz. The ratios wer
 middle of those ranges from the model fits at tt, slow and fast (``make model-fit``).
 
 A search takes 6.9 us, or 11.1 us when the result moves to an end code and is counted again,
-against the limit of 20 us. The goal of 5 us is not reached, because the fine count needs 4 us
-for its 2 MHz. The plane falls by 0.36 to 0.44 MHz per degree as the die warms, which the loop
+against the limit of 20 us (rows ``band_select_time_model`` at each corner and
+``band_select_time`` over the ``logic`` bench). The goal of 5 us is not reached, because the fine
+count needs 4 us for its 2 MHz, and stays a stretch row. The plane falls by 0.36 to 0.44 MHz per degree as the die warms, which the loop
 follows with a higher Vtune. After a search for any target from 2.400 to 2.480 GHz the die may
 warm by at least 20 C at slow, 28 C at tt and 31 C at fast before the loop needs more than
 1.1 V, and cool by at least 20 C before it needs less than 0.1 V (``model`` bench, each

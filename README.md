@@ -195,7 +195,8 @@ own rows compare the real-number model, and `doc/datasheet.rst` gives the rest o
 | prescaler power at 2.44 GHz (mW) | at most 0.3 at tt | 0.244 | 0.171 | 0.325 | prescaler | schematic |
 | search: targets 2.400 to 2.480 GHz that the chosen band misses with Vtune 0.2 to 1.0 V | 0 | 0 | 0 | 0 | model | model |
 | search: least Vtune margin over those targets (V) | | 0.116 | 0.098 | 0.071 | model | model |
-| search: longest, start to done at 32 MHz (us) | at most 20, goal 5 | 6.89 | 6.89 | 6.92 | model | model |
+| search: longest, start to done at 32 MHz, 2.400 to 2.480 GHz (us) | at most 20, goal 5 | 6.89 | 6.89 | 6.92 | model | model |
+| search: longest over the logic bench, ends of the plane and a stopped fb_clk included (us) | at most 20, goal 5 | 11.1 | | | logic | RTL |
 | search: Icarus against Verilator, results that differ | 0 | 0 | 0 | 0 | model | model |
 | search: 2.400 to 2.480 GHz on the tt band table, misses | 0 | 0 | | | logic | RTL |
 | search: hand-written cases missed, listed | | 2 of 106 | | | logic | RTL |
