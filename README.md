@@ -353,7 +353,7 @@ distribution's own python3 refuses pip installs (`make test PYTHON3=/usr/bin/pyt
 interpreter that the environment is made from). `bash .ci/run` installs any missing tool, runs
 `make layout` and `make test`, then `signoff run` on each configuration in `signoff/`, as CI
 does, and prints its wall and CPU time. On the 8-core machine here a clean clone took
-1636 s and 132.6 CPU minutes, within the 135 CPU minutes aimed at. `make test` also passes
+1563 s and 125.8 CPU minutes, within the 135 CPU minutes aimed at. `make test` also passes
 with `/usr/bin` first on the path, which gives the distribution's Icarus 12.0 and Verilator
 5.032. `make crossings`, `make sweep`, `make startup-step`, `make settle-step`, `make
 band-step-long`, `make lead-effect` and `make settle-long` run the longer studies that CI
