@@ -2,14 +2,15 @@
 """The band-select search run through d_cosim in Icarus around the whole circuit, one target a
 run, several runs at once."""
 
-import math
 import os
 import re
 import subprocess
 import sys
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+sys.path.insert(0, os.path.join(os.path.dirname(os.path.dirname(os.path.abspath(__file__))), "rtl"))
 import measure  # noqa: E402
+import search  # noqa: E402
 import spice_run  # noqa: E402
 from measure import MeasureError  # noqa: E402
 
@@ -35,7 +36,6 @@ WINDOW_COARSE = 32
 WINDOW_FINE = 128
 SETTLE_CYCLES = 9
 ACK_TIMEOUT = 16
-DIVIDE = 16
 
 # the clock is read from this long after done to the end of the run
 SETTLED_AFTER = 150e-9
@@ -56,7 +56,7 @@ FAILING = {"code_mismatches": measure.FAIL_HIGH}
 
 def target_edges(frequency_hz):
     """fb_clk edges over the fine window, as the synthesizer sets target."""
-    return math.floor(2 * frequency_hz * WINDOW_FINE / (DIVIDE * REFERENCE_HZ) + 0.5)
+    return search.target_edges(frequency_hz, REFERENCE_HZ, WINDOW_FINE)
 
 
 def deck(template, fixture, header, netlist, root):

@@ -6,21 +6,23 @@ import csv
 import math
 import os
 import resource
-import subprocess
 import sys
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+sys.path.insert(0, os.path.join(ROOT, "model"))
+sys.path.insert(0, os.path.join(ROOT, "rtl"))
+import search  # noqa: E402
+import simulate  # noqa: E402
+
 TABLES = os.path.join(ROOT, "tests", "cases", "band_tables")
 TOP = "alcora_band_logic_tb"
 SOURCES = tuple(os.path.join(ROOT, "rtl", name) for name in (
     "tb/alcora_band_logic_tb.sv", "alcora_sync.sv", "alcora_reset_sync.sv",
     "alcora_band_counter.sv", "alcora_band_select.sv"))
-TIMEOUT_S = 600
 FAIL = 999
 
 F_REF = 32e6
 WINDOW_FINE = 128
-DIVIDE = 16
 TARGET_BITS = 12
 CODES = 8
 # tables are written to the kHz
@@ -152,7 +154,7 @@ def overlap_edges(name, table):
 
 def target_edges(target_hz):
     """fb_clk edges over the fine window at the target, rounded half up."""
-    edges = math.floor(2.0 * target_hz * WINDOW_FINE / (DIVIDE * F_REF) + 0.5)
+    edges = search.target_edges(target_hz, F_REF, WINDOW_FINE)
     if not 0 < edges < 2 ** TARGET_BITS:
         raise LogicError(f"target {target_hz:.0f} Hz gives {edges} edges, outside {TARGET_BITS} bits")
     return edges
@@ -313,21 +315,17 @@ def all_cases(tables, targets_path):
 # simulation
 
 def call(command, folder, log_name):
+    try:
+        simulate.call(command, folder, log_name)
+    except simulate.ModelError as error:
+        raise LogicError(str(error)) from None
     log_path = os.path.join(folder, log_name)
-    with open(log_path, "w") as log:
-        try:
-            done = subprocess.run(command, cwd=folder, stdin=subprocess.DEVNULL, stdout=log,
-                                  stderr=subprocess.STDOUT, timeout=TIMEOUT_S)
-        except FileNotFoundError:
-            raise LogicError(f"{command[0]} not found") from None
-        except subprocess.TimeoutExpired:
-            raise LogicError(f"{command[0]} ran past {TIMEOUT_S} s, see {log_path}") from None
     with open(log_path) as log:
         text = log.read()
     # icarus exits 0 after some elaboration errors and after $fatal in older releases
-    if done.returncode != 0 or "error" in text.lower() or "FATAL" in text:
+    if "error" in text.lower() or "FATAL" in text:
         tail = "".join(text.splitlines(keepends=True)[-10:])
-        raise LogicError(f"{command[0]} failed ({done.returncode}), see {log_path}\n{tail}")
+        raise LogicError(f"{command[0]} failed, see {log_path}\n{tail}")
 
 
 def bench(folder):

@@ -956,21 +956,27 @@ BENCHES = {"core": bench_core, "vco": bench_vco, "startup": bench_startup, "tune
            "band_step_windows": bench_band_step_windows}
 
 
-def main(argv):
-    if not argv or argv[0] not in BENCHES:
-        print(f"usage: measure.py {{{','.join(BENCHES)}}} [--dir DIR]", file=sys.stderr)
+def post_main(program, argv, benches, failing):
+    """Print the figures of the bench that argv names, from its run folder, or its failing figures
+    and a non-zero status when they cannot be measured."""
+    if not argv or argv[0] not in benches:
+        print(f"usage: {program}.py {{{','.join(benches)}}} [--dir DIR]", file=sys.stderr)
         return 2
     bench = argv[0]
     folder = argv[argv.index("--dir") + 1] if "--dir" in argv else os.environ.get("SIGNOFF_DIR", ".")
     try:
-        figures = BENCHES[bench](folder)
+        figures = benches[bench](folder)
         status = 0
     except MeasureError as error:
-        print(f"measure: {bench}: {error}", file=sys.stderr)
-        figures, status = dict(FAILING[bench]), 1
+        print(f"{program}: {bench}: {error}", file=sys.stderr)
+        figures, status = dict(failing[bench]), 1
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")
     return status
+
+
+def main(argv):
+    return post_main("measure", argv, BENCHES, FAILING)
 
 
 if __name__ == "__main__":

@@ -6,7 +6,7 @@ import os
 import sys
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
-from measure import MeasureError, average, clock, column, crossings, read_table  # noqa: E402
+from measure import MeasureError, average, clock, column, crossings, post_main, read_table  # noqa: E402
 
 FAIL_HIGH = 999.0
 OUTPUTS = {"div_p": 2, "div_n": 2, "fb": 16}
@@ -163,19 +163,7 @@ BENCHES = {"sweep": bench_sweep, "fixed": bench_fixed}
 
 
 def main(argv):
-    if not argv or argv[0] not in BENCHES:
-        print(f"usage: prescaler.py {{{','.join(BENCHES)}}} [--dir DIR]", file=sys.stderr)
-        return 2
-    bench = argv[0]
-    folder = argv[argv.index("--dir") + 1] if "--dir" in argv else os.environ.get("SIGNOFF_DIR", ".")
-    try:
-        figures, status = BENCHES[bench](folder), 0
-    except MeasureError as error:
-        print(f"prescaler: {bench}: {error}", file=sys.stderr)
-        figures, status = dict(FAILING[bench]), 1
-    for name, value in figures.items():
-        print(f"{name} = {value:.6g}")
-    return status
+    return post_main("prescaler", argv, BENCHES, FAILING)
 
 
 if __name__ == "__main__":
