@@ -45,7 +45,7 @@ xslave_clear slave_b en_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.121
 xslave_dummy slave_a vss vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as master_dummy
 
 * outputs at half the clock
-xdiv_p_n div_p slave_a vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ twice the pfet, which sets a low trip point; the slave's rising write is the slower, so it is seen earlier and the duty at tt is 51.1% instead of 54.5%
+xdiv_p_n div_p slave_a vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ twice the pfet, which sets a low trip point; the slave's rising write is the slower, so it is seen earlier and the duty is 50.6 to 51.9% over the three corners, against 54.5% at tt with the pfet the larger
 xdiv_p_p div_p slave_a vbuf vbuf sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, still enough for one clock pin
 xdiv_n_n div_n slave_b vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ as xdiv_p_n
 xdiv_n_p div_n slave_b vbuf vbuf sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as xdiv_p_p
