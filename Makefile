@@ -3,7 +3,7 @@ PDK_ROOT ?= /opt/pdk
 BENCHES := xfmr buffer vvar_buffer bias vco tune startup noise bank settle settle_cold band_step prescaler prescaler_sweep logic model closed_loop flow
 COPY = rm -rf $(1) && mkdir -p $(1) && git ls-files | tar -cT - | tar -xC $(1)
 
-.PHONY: test typical signoff sweep startup-step settle-step lead-effect crossings layout layout-png model-fit model-sweep plots settle-long band-step-long closed-loop
+.PHONY: spice qvco-search qvco-plane qvco-k qmodel-fit qvco-mismatch test typical signoff sweep startup-step settle-step lead-effect crossings layout layout-png model-fit model-sweep plots settle-long band-step-long closed-loop
 
 # what the tests and plots import goes into a virtual environment under build/, because a
 # distribution's own python3 refuses pip installs into it
@@ -14,6 +14,10 @@ PIP = $(PYTHON) -m pip install -q --disable-pip-version-check
 
 $(PYTHON):
 	$(PYTHON3) -m venv $(VENV)
+
+# the transformer pair is generated from the single transformer
+spice:
+	python3 spice/xfmr_pair.py
 
 test: $(PYTHON)
 	$(PYTHON) -c 'import pytest' 2>/dev/null || $(PIP) pytest
@@ -94,22 +98,56 @@ model-sweep:
 		echo "$$corner:"; python3 model/sweep.py build/model/spec/model/$$corner/parameters.csv build/model_sweep/$$corner || exit 1; \
 	done
 
+# the pair's tuning plane at each corner, every code at Vtune 0.1, 0.6 and 1.1 V, on the extracted pair
+qvco-plane: layout
+	signoff sim benches/qvco_studies.toml qvco_plane --corner tt,slow,fast --samples 0 --out build/qvco_plane
+
+# the pair's phase and amplitude at tt over the coupling k between its transformers
+qvco-k: layout
+	signoff sim benches/qvco_studies.toml qvco_k --corner tt --samples 0 --out build/qvco_k
+
+# the pair's model parameters at each corner, fitted and compared on the pair's own runs
+qmodel-fit: layout
+	signoff sim signoff/alcora_qvco.toml qmodel --corner tt,slow,fast --samples 0 --out build/qmodel
+
+# the band-select search on the pair's fitted plane at each corner, with the single core's
+# boundaries unchanged; needs make qmodel-fit and make model-fit
+qvco-search:
+	@for corner in tt slow fast; do \
+		test -s build/qmodel/spec/qmodel/$$corner/parameters.csv || { echo "no $$corner pair fit, run make qmodel-fit"; exit 1; }; \
+		test -s build/model/spec/model/$$corner/parameters.csv || { echo "no $$corner fit, run make model-fit"; exit 1; }; \
+		mkdir -p build/qvco_search/$$corner; \
+		python3 model/pair_plane.py build/qmodel/spec/qmodel/$$corner/parameters.csv \
+			build/model/spec/model/$$corner/parameters.csv build/qvco_search/$$corner/parameters.csv || exit 1; \
+	done
+	python3 rtl/search.py --fits 'build/qvco_search/{corner}/parameters.csv' --out build/qvco_search
+
+# the pair's 20 mismatch samples at slow, for the phase histogram
+qvco-mismatch: layout
+	signoff sim signoff/alcora_qvco.toml qvco_mismatch --corner slow --out build/qvco_mismatch
+
 # datasheet plots from the model runs; matplotlib is fetched on first use, because a fresh machine lacks it
 plots: $(PYTHON)
 	$(PYTHON) -c 'import matplotlib' 2>/dev/null || $(PIP) matplotlib
 	$(PYTHON) doc/plots.py build/model build/model_sweep doc
+	$(PYTHON) doc/qvco_histogram.py build/qvco_mismatch/spec/qvco_mismatch doc/qvco_phase_histogram.png
 
 signoff: layout
 	signoff run $(CONFIG)
 
-# the core cell, drawn by Magic from the kit's generators into build/layout/alcora_core.gds
+# the core cell, drawn by Magic from the kit's generators into build/layout/alcora_core.gds, and
+# the quadrature pair, two of its instances with their coupling, into build/layout/alcora_qcore.gds
+MAGIC = magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 layout:
-	rm -f build/layout/alcora_core.gds
-	magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc layout/alcora_core.tcl </dev/null
+	rm -f build/layout/alcora_core.gds build/layout/alcora_qcore.gds
+	$(MAGIC) layout/alcora_core.tcl </dev/null
 	test -s build/layout/alcora_core.gds
+	$(MAGIC) layout/alcora_qcore.tcl </dev/null
+	test -s build/layout/alcora_qcore.gds
 
 layout-png: layout
 	klayout -zz -r layout/png.py -rd gds=build/layout/alcora_core.gds -rd png=doc/alcora_core_layout.png
+	klayout -zz -r layout/png.py -rd gds=build/layout/alcora_qcore.gds -rd png=doc/alcora_qcore_layout.png -rd width=640
 
 # the band-select search through OpenROAD-flow-scripts, built afresh under FLOW_WORK, because
 # ORFS does not rebuild after a change to flow/; make lvs fails as installed, so the flow stops at finish

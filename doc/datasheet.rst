@@ -1255,6 +1255,287 @@ about 16 CPU minutes each. The tt rows come from the bench run at tt with all th
 costs 13 CPU minutes and reads the clock about 0.09% lower (2.4501 against 2.4524 GHz at
 2.445 GHz, code 3 both times). ``make closed-loop`` now runs the three targets at that step.
 
+Quadrature pair
+---------------
+
+``alcora_qvco`` is two of the single core's drawn cores in one cell (``alcora_qcore``), each on
+its own transformer, with one tank bias and one gate bias for both and four clock buffers. Each
+core's gates take the other core's drains through a 9.2 x 9.2 um MIM capacitor and a 415 ohm
+resistor, I's as they are and Q's crossed, so that I leads Q by 90 degrees. The resistor lags
+the coupled signal by about 48 degrees, which makes the pair lock in that sense only. The hand
+analysis is in ``doc/quadrature.rst``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 12 18 48
+
+   * - Pin
+     - Direction
+     - Range
+     - Function
+   * - vdd, vbuf, vss, en, band0 to band2, vtune, iref
+     -
+     -
+     - as on ``alcora_vco``, shared by both cores
+   * - clk_i_p, clk_i_n
+     - output
+     - 1.8 V CMOS
+     - I clocks in antiphase, each to one sky130_fd_sc_hd__dfxtp_1 clock pin and one input of
+       a prescaler
+   * - clk_q_p, clk_q_n
+     - output
+     - 1.8 V CMOS
+     - Q clocks, a quarter period after I, loaded as the I clocks
+
+The two transformers must be placed with their centres at least 400 um apart, mirrored about
+the axis between the cores (each transformer on the outer side of its core), so that the
+coupling k between facing primary halves stays within 0.002. Every row below runs at
+k = 0.002.
+
+.. list-table:: Quadrature pair, extracted pair, code 3 and Vtune 0.6 V unless stated, every clock pin with an hd flip-flop clock pin and a prescaler on I and on Q (``signoff run signoff/alcora_qvco.toml``)
+   :header-rows: 1
+   :widths: 40 12 12 12 8 16
+
+   * - Parameter
+     - tt
+     - slow
+     - fast
+     - Unit
+     - Row
+   * - phase of I ahead of Q at the clock pins (89 to 91)
+     - 89.84
+     - 89.58
+     - 89.99
+     - deg
+     - qvco_phase
+   * - phase of I ahead of Q at the tanks
+     - 89.96
+     - 89.89
+     - 90.06
+     - deg
+     - qvco_phase
+   * - amplitude of I over Q, less one (within 2)
+     - -0.51
+     - -0.51
+     - -0.55
+     - %
+     - qvco_amplitude
+   * - frequency
+     - 2.398
+     - 2.304
+     - 2.499
+     - GHz
+     - qvco_phase
+   * - duty cycle, least and largest of the four clocks (45 to 55)
+     - 49.18, 49.19
+     - 50.41, 50.42
+     - 49.40, 49.42
+     - %
+     - qvco_duty_least, qvco_duty_largest
+   * - power, both cores, bias and four buffers (at most 8, goal 6)
+     - 7.74
+     - 6.52
+     - 9.33
+     - mW
+     - qvco_power at tt
+   * - lowest frequency, all codes at Vtune 0.1 and 1.1 V (at most 2.40)
+     - 2.204
+     - 2.105
+     - 2.309
+     - GHz
+     - qvco_band_low
+   * - highest frequency, all codes at Vtune 0.1 and 1.1 V (at least 2.48)
+     - 2.588
+     - 2.496
+     - 2.683
+     - GHz
+     - qvco_band_high
+   * - least overlap of adjacent bands (above 0)
+     - 23.1
+     - 17.8
+     - 28.5
+     - MHz
+     - qvco_band_overlap
+   * - largest oxide voltage of the pairs, couplings, varactors and off switches (at most 1.8)
+     - 1.50
+     - 1.49
+     - 1.49
+     - V
+     - qvco_oxide
+   * - phase after kicks with Q behind I and with Q ahead, lesser of the two (I leads)
+     -
+     - 89.87
+     -
+     - deg
+     - qvco_rotation
+   * - start-up to 90% from en, slower of the two runs (at most 250)
+     -
+     - 56.1
+     -
+     - ns
+     - qvco_startup
+   * - phase noise at 1 MHz against the single core, Leeson (at most 3)
+     - -0.72
+     -
+     -
+     - dB
+     - qvco_phase_noise
+   * - model frequency against the pair's transistor runs (at most 1)
+     - 0.039
+     - 0.063
+     - 0.041
+     - %
+     - qmodel_agreement
+
+The power at tt splits into 5.8 mW for both cores from vdd and 1.85 mW from vbuf, of which the
+four buffers take most. The 6 mW goal is not reached. At fast the pair takes 9.3 mW, which no row
+limits.
+
+Over 20 mismatch samples at slow (row ``qvco_phase_samples``, 87 to 93 degrees, goal 89 to 91)
+the phase at the clock pins lies between 88.90 and 92.18 degrees, with sigma 0.90 degrees, and
+the tanks' phase between 89.36 and 91.63 degrees, with sigma 0.53 degrees. The buffers add more
+to the error than the tanks do. The 1 degree goal holds for 16 of the 20 samples. The amplitude
+of I over Q lies between -0.75 and -0.26% (row ``qvco_amplitude_samples``, within 2%).
+
+.. image:: qvco_phase_histogram.png
+
+The histogram is drawn by ``doc/qvco_histogram.py`` from the samples of that run, copied to the
+folder that ``make qvco-mismatch`` writes.
+
+The phase-noise row takes each tank's Leeson figure at the pair's frequency with the tank's Q
+at the pair's offset from its own resonance, Q cos^2(phi), less 3 dB for the two tanks locked
+together, against the single core's tank figure at the same corner. The tank's own resonance
+is where the I core oscillates alone with the Q tank held (2.356 GHz at tt), because the
+small-signal admittance of a tank whose devices do not swing resonates about 2.7% higher. The
+pair runs 1.8% above it (phi = 10.5 degrees), and its tank Q with the pair off is 5.1 against
+the single core's 8.3, because the coupling resistors dissipate. The pair's estimate is
+-121.46 dBc/Hz against the single core's -120.74 dBc/Hz. Like the single core's tank figure,
+neither counts the lines into the tank, which the single core's ``phase_noise_total`` row adds.
+
+The coupling k between the transformers moves tank loss from one tank to the other, which
+shows as an amplitude difference, and the buffers turn that into a phase shift at the clock
+pins. At tt the amplitude row (within 2%) fails for k between 0.006 and 0.01 in either sense, and the
+clock-pin phase row (89 to 91 degrees) between 0.01 and 0.02. At slow the buffers turn the same amplitude
+difference into about twice the phase, and the first drawn pair's samples at k = 0.004 reached
+86.98 degrees, so the datasheet allows k = 0.002.
+
+.. list-table:: Pair at tt over the transformers' coupling k, extracted pair (``make qvco-k``)
+   :header-rows: 1
+   :widths: 16 28 28 28
+
+   * - k
+     - phase at the clock pins (deg)
+     - phase at the tanks (deg)
+     - amplitude of I over Q, less one (%)
+   * - -0.02
+     - 91.31
+     - 90.23
+     - 4.87
+   * - -0.01
+     - 90.69
+     - 90.15
+     - 2.40
+   * - -0.006
+     - 90.42
+     - 90.10
+     - 1.43
+   * - -0.004
+     - 90.28
+     - 90.07
+     - 0.94
+   * - -0.002
+     - 90.14
+     - 90.03
+     - 0.46
+   * - 0
+     - 89.99
+     - 90.00
+     - -0.03
+   * - 0.002
+     - 89.84
+     - 89.96
+     - -0.51
+   * - 0.004
+     - 89.69
+     - 89.92
+     - -0.99
+   * - 0.006
+     - 89.54
+     - 89.88
+     - -1.48
+   * - 0.01
+     - 89.23
+     - 89.78
+     - -2.44
+   * - 0.02
+     - 88.40
+     - 89.52
+     - -4.84
+
+``make qvco-plane`` runs the pair at every code at Vtune 0.1, 0.6 and 1.1 V at the three
+corners, at a 16 ps step with each prescaler replaced by a copy of its input load, as the band
+bench does. Adjacent bands overlap by at least 23.2 MHz at tt, 17.9 MHz at slow and 29.2 MHz at
+fast. At Vtune 0.6 V the frequency still moved by up to 0.03% between the two halves of the
+16 to 30 ns window, against 30 ppm at 0.1 and 1.1 V. The tanks' phase stayed within 89.77 to
+90.10 degrees over the plane, the largest oxide voltage was 1.50 V and the largest voltage
+across a coupling capacitor 0.61 V.
+
+.. list-table:: Pair's clock by code (GHz) at Vtune 0.1, 0.6 and 1.1 V, extracted pair (``make qvco-plane``)
+   :header-rows: 1
+   :widths: 10 30 30 30
+
+   * - Code
+     - tt
+     - slow
+     - fast
+   * - 0
+     - 2.4997, 2.5467, 2.5876
+     - 2.4127, 2.4598, 2.4966
+     - 2.5918, 2.6378, 2.6827
+   * - 1
+     - 2.4502, 2.4942, 2.5325
+     - 2.3602, 2.4045, 2.4384
+     - 2.5446, 2.5884, 2.6305
+   * - 2
+     - 2.4032, 2.4450, 2.4807
+     - 2.3110, 2.3528, 2.3842
+     - 2.5000, 2.5421, 2.5814
+   * - 3
+     - 2.3589, 2.3986, 2.4320
+     - 2.2649, 2.3043, 2.3335
+     - 2.4576, 2.4980, 2.5349
+   * - 4
+     - 2.3172, 2.3550, 2.3864
+     - 2.2215, 2.2590, 2.2862
+     - 2.4176, 2.4564, 2.4913
+   * - 5
+     - 2.2773, 2.3133, 2.3428
+     - 2.1803, 2.2160, 2.2414
+     - 2.3792, 2.4163, 2.4497
+   * - 6
+     - 2.2395, 2.2739, 2.3017
+     - 2.1415, 2.1755, 2.1993
+     - 2.3428, 2.3783, 2.4100
+   * - 7
+     - 2.2035, 2.2364, 2.2627
+     - 2.1046, 2.1370, 2.1594
+     - 2.3079, 2.3419, 2.3721
+
+The pair's model (``model/alcora_qvco.sv``) takes the single core's tank equation with its own
+fitted capacitances, multiplies the frequency by (1 + F_offset) and puts Q's edges a quarter
+period plus Phase_error behind I's. The ``qmodel`` bench fits them at each corner from eight of
+the pair's own runs and compares the model with two runs that the fit did not use. ``make
+qmodel-fit`` gave an offset of 1.95% at tt, 1.64% at slow and 2.27% at fast, and a phase error at
+the clock pins of -0.22, -0.45 and -0.13 degrees.
+
+The band-select search was run on the pair's fitted plane with its boundaries unchanged (``make
+qvco-search``, which puts each corner's pair fit into the single model's parameters with
+``model/pair_plane.py``). Over the 81 targets from 2.400 to 2.480 GHz it picks a band at every
+corner that reaches the target within Vtune 0.2 to 1.0 V, with no target out of range and
+Icarus and Verilator agreeing, so the search's tables hold for the pair. The least margin to
+that window is 32 mV at tt, 82 mV at slow and 86 mV at fast, against 116, 98 and 71 mV for the
+single core, and the longest search is 11.1 us at slow.
+
 Area
 ----
 
@@ -1268,6 +1549,9 @@ Area
    * - alcora_core
      - 8117
      - drawn, 59.9 x 135.6 um (``signoff run signoff/alcora_core.toml``)
+   * - alcora_qcore
+     - 24374
+     - drawn, two cores and their coupling (``signoff run signoff/alcora_qcore.toml``)
    * - alcora_bias
      - 13168
      - estimated from its devices (``python3 doc/block_area.py``)

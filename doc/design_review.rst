@@ -11,7 +11,8 @@ with the real-number model. A review of the signed-off design, run as a synthesi
 the VCO, added findings 25 to 33, and a review of the next work orders findings 34 to 38, of
 which 34 bears on the design as it stands, and 33, 35 and 38 on the band-select work. A review
 of the settled design added findings 39 to 45, and findings 46 to 53 are the cases of the
-band-select search's testbenches. Figures quoted here come from the runs named in the
+band-select search's testbenches. Findings 36 and 37 bear on the quadrature pair, and 54 to 56 are
+the cases of its hand analysis. Figures quoted here come from the runs named in the
 results table of the README, on the extracted core unless stated.
 
 .. list-table::
@@ -336,6 +337,29 @@ results table of the README, on the extracted core unless stated.
        ``band_step`` bench steps the code.
      - Rows ``band_select_setup`` (0.494 ns) and ``band_select_search`` (longest search
        6.92 us), the ``band_step`` bench's band-change wait.
+   * - 36
+     - The single core's frequency spread over 20 samples (sigma 0.116%) makes two cores differ
+       by about 0.16%, which at Q 10 and a coupling ratio of 0.25 is of the order of 4 degrees
+       sigma of quadrature error, and a 2 degree limit on the worst of 20 samples would need a
+       coupling near 1, which breaks the power, phase-noise and band rows.
+     - high
+     - A hand analysis first (``doc/quadrature.rst``), the row at 3 degrees over 20 samples with
+       1 degree as the goal, met by a coupling ratio of 0.44 paid for by one tank bias for both
+       cores.
+     - Row ``qvco_phase_samples``: 88.90 to 92.18 degrees at the clock pins at slow. The goal
+       row ``qvco_phase_samples_goal`` is not reached (16 of 20 within 1 degree).
+   * - 37
+     - A phase figure from the tanks passes while the mixers see four independently mismatched
+       buffers, a prescaler on I alone skews I against Q, and a mutual inductance k between the
+       two transformers moves about kQ of tank loss from one tank to the other, while no row
+       says which k it uses.
+     - high
+     - Rows at the four clock pins with every clock loaded alike (an hd clock pin and a
+       prescaler, or its input load, on I and on Q), at k = 0.002, the largest the datasheet
+       allows with the transformers' centres 400 um apart, and a run over k.
+     - Rows ``qvco_phase`` (89.58 to 89.99 degrees) and ``qvco_amplitude``, ``make qvco-k``.
+       Over the samples the buffers add more error than the tanks (sigma 0.90 against 0.53
+       degrees).
    * - 38
      - The order for the search had no derate, a reset test of done and band only, no fault in
        the logic, and tables committed from an earlier fit.
@@ -460,3 +484,26 @@ results table of the README, on the extracted core unless stated.
      - The search run through d_cosim around the whole circuit on the extracted core, fb_clk
        from the prescaler's transistors.
      - Row ``band_select_closed_loop`` at tt; ``make closed-loop`` at slow and fast.
+   * - 54
+     - The pair's phase error per 0.1% of tank mismatch is not known before the coupling is
+       sized.
+     - high
+     - Hand estimate Q d / (m cos(48)), 1.0 degree per 0.1%, against 1.6 degrees in a run with
+       the Q tank detuned, and the coupling sized from such runs against the power row.
+     - ``doc/quadrature.rst`` and row ``qvco_phase_samples``.
+   * - 55
+     - Capacitors into the gates, like a parallel coupling pair without a phase shift, let the
+       pair lock with Q leading as readily as with I leading, depending on how it starts.
+     - high
+     - A 415 ohm resistor in series with each coupling capacitor lags the coupled signal by
+       about 48 degrees, so only the sense with I leading has the coupling add to the cores'
+       gain.
+     - Row ``qvco_rotation`` (kicks of either sign from en at slow, both end at +90 degrees) and
+       the planted fault ``coupling_crossed_wrong``, caught by ``qcore_phase_typical``.
+   * - 56
+     - The transformers' mutual coupling is not extracted by Magic and is missed by every
+       extracted row.
+     - medium
+     - A lumped coupling k between facing primary halves in ``alcora_xfmr_pair``, at the largest
+       value the datasheet allows in every row.
+     - ``make qvco-k`` from k = -0.02 to 0.02 at tt.

@@ -330,3 +330,40 @@ CPU minutes at an 8 ps step) started last and set the wall time, and the model b
 to 38 CPU minutes with the search in both simulators. The closed-loop bench now comes first in
 the configuration and runs at a 16 ps step (13 CPU minutes, its clock about 0.09% lower), and
 the tune bench runs at 8 ps as the settling runs do, which took 608 s of CPU for its two tt runs.
+
+Quadrature pair locking in either sense
+---------------------------------------
+
+With plain capacitors from each core's gates to the other core's drains, schematic runs of the
+pair at tt locked at +90 degrees from a kick that started Q behind I and at -90 degrees from one
+that started Q ahead, for capacitors of 10 um and more, and stayed there for 150 ns. Both senses
+need the same conductance when the coupling is in phase, so the start decides. A 250 ohm
+resistor in series with each coupling capacitor lagged the coupled signal by about 28 degrees,
+which favours the sense above resonance, and the pair locked at +90 degrees from kicks of
+either sign. Resistors of 50 and 100 ohm were too small. The resistor is now 415 ohm, for the
+band below.
+
+Quadrature error over mismatch
+------------------------------
+
+The first drawn pair, with 8 x 8 um coupling capacitors and 250 ohm, read 86.98 to 91.87 degrees
+at the clock pins over the 20 samples at slow, against 87 to 93, at a transformer coupling of
+0.004. The tanks differ in amplitude by 1% at that coupling, and the buffers turn the amplitude
+difference into about 0.6 degree of delay. The allowed coupling was halved to 0.002, which moved
+the worst sample to 87.18 degrees. Stronger coupling was then held back by the 8 mW row: in
+schematic runs at tt with 2.2 fF added across the Q tank, 10 x 10 um with 200 ohm gave 2.45
+degrees of error at 8.35 mW and 14 x 14 um with 300 ohm gave 1.29 degrees at 9.45 mW, because
+the lag resistor dissipates in the coupling branch and the larger gate swing raises the cores'
+current. The same 14 um coupling with the reference current cut to 35 uA still took 8.83 mW,
+since the current follows the swing more than the bias. The two cores then shared one tank bias,
+which saves the second varactor bias buffer's 0.6 mW and gives both tanks the same varactor bias.
+With that power the coupling grew to 9.2 x 9.2 um, and the drawn pair reads 88.90 to 92.18
+degrees over the samples at 7.74 mW.
+
+Top of the pair's band short at slow
+------------------------------------
+
+With 250 ohm in the coupling, the drawn pair's highest frequency at slow (code 0, Vtune 1.1 V)
+was 2.473 GHz against the 2.48 GHz row. The coupling branches load each tank, and the pair runs
+about 2% below the single core. A larger lag raises the pair further above its tanks' resonance,
+and 415 ohm lifted the plane by about 0.5%, to 2.496 GHz at slow.

@@ -1,3 +1,4 @@
+import collections
 import math
 import operator
 import os
@@ -38,52 +39,65 @@ PARAMETERS = (
 INPUTS = ("band", "vtune", "vdd", "vbuf")
 OUTPUTS = ("freq_hz", "freq_clk_hz", "amp_v", "t_start_s", "t_start_clk_s")
 
+# testbench and model of each design, its parameters and the outputs that follow the echoed inputs
+Design = collections.namedtuple("Design", "sources top parameters outputs")
+SINGLE = Design(SOURCES, TOP, PARAMETERS, OUTPUTS)
+
+PAIR = Design(
+    (os.path.join(FOLDER, "alcora_qvco_tb.sv"), os.path.join(FOLDER, "alcora_qvco.sv")),
+    "alcora_qvco_tb",
+    ("L_diff", "C_fixed", "C_unit", "C_var_half", "V_var_mid", "V_var_width", "F_offset",
+     "Phase_error", "Amp_fit", "Amp_per_code", "T_start", "VDD_min", "VBUF_min"),
+    ("freq_hz", "freq_clk_hz", "phase_clk_deg", "amp_v", "t_start_s", "t_start_clk_s"),
+)
+
 
 class ModelError(Exception):
     pass
 
 
-def run(simulator, parameters, points, folder):
-    command = build(simulator, parameters, folder)
-    return execute(command, points, folder)
+def run(simulator, parameters, points, folder, design=SINGLE):
+    command = build(simulator, parameters, folder, design)
+    return execute(command, points, folder, design)
 
 
 # compile
 
-def build(simulator, parameters, folder):
+def build(simulator, parameters, folder, design=SINGLE):
     """Compile the testbench with parameters fixed and return the command that runs it."""
-    values = overrides(parameters)
+    values = overrides(parameters, design.parameters)
     folder = os.path.abspath(folder)
     os.makedirs(folder, exist_ok=True)
+    top = design.top
 
     if simulator == "icarus":
-        image = os.path.join(folder, TOP + ".vvp")
-        command = ["iverilog", "-g2012", "-s", TOP, "-o", image]
-        command += [f"-P{TOP}.{name}={value}" for name, value in values.items()]
-        call(command + list(SOURCES), folder, "compile.log")
+        image = os.path.join(folder, top + ".vvp")
+        command = ["iverilog", "-g2012", "-s", top, "-o", image]
+        command += [f"-P{top}.{name}={value}" for name, value in values.items()]
+        call(command + list(design.sources), folder, "compile.log")
         return ["vvp", "-n", image]
 
     if simulator == "verilator":
         objects = os.path.join(folder, "obj_dir")
         # unoptimised C++ saves about a third of the build time, and the run takes under a second either way
-        command = ["verilator", "--binary", "--timing", "-j", "1", "--top-module", TOP,
+        command = ["verilator", "--binary", "--timing", "-j", "1", "--top-module", top,
                    "-MAKEFLAGS", "OPT_FAST=-O0 OPT_SLOW=-O0 OPT_GLOBAL=-O0",
-                   "-Mdir", objects, "-o", "V" + TOP]
+                   "-Mdir", objects, "-o", "V" + top]
         command += [f"-G{name}={value}" for name, value in values.items()]
-        call(command + list(SOURCES), folder, "compile.log")
-        return [os.path.join(objects, "V" + TOP)]
+        call(command + list(design.sources), folder, "compile.log")
+        return [os.path.join(objects, "V" + top)]
 
     raise ModelError(f"unknown simulator {simulator!r}, expected icarus or verilator")
 
 
-def overrides(parameters):
-    missing = [name for name in PARAMETERS if name not in parameters]
-    unknown = sorted(name for name in parameters if name not in PARAMETERS)
+def overrides(parameters, names=PARAMETERS):
+    missing = [name for name in names if name not in parameters]
+    unknown = sorted(name for name in parameters if name not in names)
     if missing or unknown:
         raise ModelError(f"parameters missing {missing}, unknown {unknown}")
 
     values = {}
-    for name in PARAMETERS:
+    for name in names:
         try:
             value = float(parameters[name])
         except (TypeError, ValueError):
@@ -97,7 +111,7 @@ def overrides(parameters):
 
 # run
 
-def execute(command, points, folder):
+def execute(command, points, folder, design=SINGLE):
     """Run a compiled testbench at points and return one dict per point, in order."""
     points = [checked(point) for point in points]
     if not points:
@@ -112,7 +126,7 @@ def execute(command, points, folder):
         os.remove(results_path)
 
     launch(command, points_path, results_path, folder)
-    return read_results(results_path, points)
+    return read_results(results_path, points, design.outputs)
 
 
 def checked(point):
@@ -159,7 +173,7 @@ def call(command, folder, log_name):
 
 # results
 
-def read_results(path, points):
+def read_results(path, points, outputs=OUTPUTS):
     if not os.path.exists(path):
         raise ModelError(f"no results file {path}")
     with open(path) as handle:
@@ -169,8 +183,8 @@ def read_results(path, points):
 
     results = []
     for number, (fields, point) in enumerate(zip(lines, points), start=1):
-        if len(fields) != len(INPUTS) + len(OUTPUTS):
-            raise ModelError(f"{path}:{number}: expected {len(INPUTS) + len(OUTPUTS)} fields")
+        if len(fields) != len(INPUTS) + len(outputs):
+            raise ModelError(f"{path}:{number}: expected {len(INPUTS) + len(outputs)} fields")
         try:
             band = int(fields[0])
             values = [float(field) for field in fields[1:]]
@@ -184,6 +198,6 @@ def read_results(path, points):
             raise ModelError(f"{path}:{number}: inputs {echoed} do not match point {point}")
 
         result = dict(zip(INPUTS, point))
-        result.update(zip(OUTPUTS, values[3:]))
+        result.update(zip(outputs, values[3:]))
         results.append(result)
     return results

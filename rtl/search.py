@@ -1,7 +1,7 @@
 #!/usr/bin/env python3
 """Band-select search around the real-number model, in Icarus or Verilator.
 
-usage: search.py [--corner tt,slow,fast] [--simulator icarus,verilator] [--out FOLDER]
+usage: search.py [--corner tt,slow,fast] [--simulator icarus,verilator] [--out FOLDER] [--fits PATTERN]
 """
 
 import argparse
@@ -303,6 +303,7 @@ def main(arguments=None):
     parser.add_argument("--corner", default="tt,slow,fast")
     parser.add_argument("--simulator", default="icarus,verilator")
     parser.add_argument("--out", default=os.path.join(ROOT, "build", "search", "model"))
+    parser.add_argument("--fits", default=FITS, help="parameters file, with {corner} for the corner")
     options = parser.parse_args(arguments)
 
     failed = False
@@ -311,7 +312,7 @@ def main(arguments=None):
             if corner not in CORNERS:
                 raise SearchError(f"unknown corner {corner}")
             vdd, vbuf = CORNERS[corner]
-            parameters = read_parameters(FITS.format(corner=corner))
+            parameters = read_parameters(options.fits.format(corner=corner))
             if abs(parameters["VDD_fit"] - vdd) > 1e-9:
                 raise SearchError(f"{corner} was fitted at {parameters['VDD_fit']} V, not {vdd} V")
             runs = {}

@@ -1,5 +1,5 @@
 * transformer-feedback pair with its tank, drawn as one cell; drains on the primary, sources on the secondary
-.subckt alcora_core tank_p tank_n src_p src_n vgate tune vvar drive0 drive1 drive2 bias0 bias1 bias2 vss
+.subckt alcora_core tank_p tank_n src_p src_n gate_p gate_n vgate tune vvar drive0 drive1 drive2 bias0 bias1 bias2 vss
 
 * pair, 20 fingers of 5 um: about 13 mS at the 1 mA set by the replica when slow and cold,
 * for a start-up loop gain near 3 with the loaded 0.8 kohm tank; 0.25 um keeps the copy within 20% at fast

@@ -13,8 +13,11 @@ A transistor-level prescaler divides the clock pins by 2 for the synthesizer and
 band-select search, synthesisable SystemVerilog that picks the band code for a target while the
 loop filter holds Vtune at 0.6 V.
 
-The IP is the set of transistor-level SPICE subcircuits under `spice/` and the layout script of
-the core under `layout/`. The transformer is a lumped model with series loss, substrate and
+A quadrature pair, `alcora_qvco`, puts two of these cores side by side, coupled at their gates
+so that the I clocks lead the Q clocks by 90 degrees, for a radio's mixers.
+
+The IP is the set of transistor-level SPICE subcircuits under `spice/` and the layout scripts of
+the core and of the pair under `layout/`. The transformer is a lumped model with series loss, substrate and
 oxide capacitance, coupling and leads, at a Q of 10 at 2.44 GHz. The core (pair, coupling
 capacitors, gate resistors, fixed capacitance, varactors and bank with its switches) is drawn by
 `layout/alcora_core.tcl` from the kit's device generators in Magic, and every simulation of the
@@ -113,6 +116,43 @@ the first over their mean, and `doc/core_balance.rst` lists every coupling betwe
 | tank_p to src_n | 4.03 | tank_n to src_p | 4.00 | -0.7 |
 | tank_p to gate_n | 20.78 | tank_n to gate_p | 20.72 | -0.3 |
 | tank_p to gate_p | 4.80 | tank_n to gate_n | 4.85 | +1.1 |
+
+## Layout of the quadrature pair
+
+`layout/alcora_qcore.tcl` places two instances of the drawn core, the Q core mirrored about the
+axis between them, and draws the coupling between them with straight wires. Each of the four
+paths runs the same way: a 10 um metal5 line from a core's drain to the top plate of a
+9.2 x 9.2 um MIM capacitor in the strip between the cores, the bottom plate through a 415 ohm
+res_high_po to a metal5 gate line that crosses the other core at the same height. The cross that
+makes I lead Q is in which track drops to which gate, so the strip itself is mirror symmetric,
+and the lines change sides at two crossovers on the axis, where one line steps down on metal5
+and the other passes under it at right angles on metal4. The parent reaches each core's metal4
+only through via4 from metal5. The cell measures 24374 um2 (`signoff run
+signoff/alcora_qcore.toml`, which also checks DRC, LVS and a planted fault in the coupling's
+cross), and every simulation of the pair reads its capacitance-only extraction.
+
+![Drawn pair](doc/alcora_qcore_layout.png)
+
+The extracted wiring capacitance of each net of I against the same net of Q, from `signoff
+extract signoff/alcora_qcore.toml alcora_qcore` and `python3 layout/balance.py --pair
+build/extracted/alcora_qcore.spice doc/qcore_balance.rst`, which lists every coupling as well,
+is below. Device capacitance is not included.
+
+| I | Q | I (fF) | Q (fF) | Between them (fF) | Imbalance (%) |
+|---|---|---|---|---|---|
+| i_tank_p | q_tank_p | 161.35 | 161.35 | 0.00 | +0.0 |
+| i_tank_n | q_tank_n | 161.19 | 161.19 | 0.00 | +0.0 |
+| i_src_p | q_src_p | 39.52 | 39.52 | 0.00 | +0.0 |
+| i_src_n | q_src_n | 39.62 | 39.62 | 0.00 | +0.0 |
+| i_gate_p | q_gate_p | 70.10 | 70.15 | 0.00 | +0.1 |
+| i_gate_n | q_gate_n | 69.99 | 69.94 | 0.07 | -0.1 |
+| couple_ip | couple_qp | 12.96 | 12.96 | 0.00 | +0.0 |
+| couple_in | couple_qn | 12.95 | 12.96 | 0.00 | +0.0 |
+| i_var_p | q_var_p | 39.74 | 39.74 | 0.00 | +0.0 |
+| i_var_n | q_var_n | 39.95 | 39.95 | 0.00 | +0.0 |
+
+The largest difference between a coupling and the one that takes its place when the pair turns
+by a quarter period is 0.50 fF, between the gate lines of the two cores at the crossovers.
 
 ## Ports of alcora_vco
 
@@ -312,6 +352,19 @@ and 2.4718 GHz with them shorted. `make sweep` gave code 3 from 2.412 to 2.487 G
 2.313 to 2.383 GHz at slow and 2.515 to 2.595 GHz at fast over Vtune 0.1 to 1.1 V, rising at
 every 0.1 V step by 21 to 99 MHz/V. `make crossings` is recorded in `doc/crossings.rst`.
 
+### Quadrature pair
+
+`signoff run signoff/alcora_qvco.toml` runs the pair's rows on its extraction at the three
+corners, at a transformer coupling of k = 0.002, with every clock pin loaded by an hd flip-flop
+clock pin and a prescaler on I and on Q (the band bench has a copy of the prescaler's input
+load in place of the whole divider). Every row is met. The pair leads Q by 89.58 to 89.99
+degrees at the clock pins at the corners and by 88.90 to 92.18 degrees over 20 mismatch samples
+at slow (limit 87 to 93), takes 7.74 mW at tt (limit 8, goal 6 not reached), covers 2.105 to
+2.496 GHz at slow and 2.309 to 2.683 GHz at fast with at least 17.8 MHz of band overlap, starts
+in 56.1 ns at slow with I leading from kicks of either sign, and its Leeson estimate lies
+0.72 dB below the single core's. `doc/quadrature.rst` holds the hand analysis and
+`doc/datasheet.rst` the figures by corner.
+
 ## Model and datasheet
 
 `model/alcora_vco.sv` is a real-number SystemVerilog model of `alcora_vco` with the IP's own
@@ -363,18 +416,23 @@ search with OpenROAD-flow-scripts under `build/flow`, and `make closed-loop` run
 around the whole circuit at three targets and the three corners (about 2 CPU hours). `make model-fit` fits the model at the
 three corners, `make model-sweep` runs it over the whole tuning plane and supply range with
 those parameters, and `make plots` redraws the datasheet's plots from both, after installing
-matplotlib into the same environment.
+matplotlib into the same environment. For the pair, `make qvco-plane` runs every code at Vtune
+0.1, 0.6 and 1.1 V at the three corners, `make qvco-k` runs the phase and amplitude over the
+transformers' coupling k, `make qmodel-fit` fits the pair's model at each corner, `make
+qvco-search` runs the band-select search on the pair's fitted plane, and `make qvco-mismatch`
+runs the 20 samples that `make plots` draws as a histogram. `make spice` writes
+`spice/alcora_xfmr_pair.spice` from the single transformer.
 
 ## Repository
 
 | Path | Contents |
 |---|---|
-| `spice/` | the blocks |
-| `layout/` | the core's layout script, the script that plots it and `balance.py`, which reads the extracted capacitance of the mirrored nets |
-| `benches/` | ngspice testbenches, `measure.py`, which takes the figures from their tables, the command benches of the tuning plane, the phase noise, the settling, the model, the search's logic, its flow and its closed loop, the prescaler's measurements, and the configurations of the crossings and the studies |
-| `signoff/` | the configurations of the whole circuit and of the drawn core, the copied limits and the pending list |
+| `spice/` | the blocks, and `xfmr_pair.py`, which writes the pair's two transformers into one subcircuit |
+| `layout/` | the layout scripts of the core and of the quadrature pair, the script that plots them and `balance.py`, which reads the extracted capacitance of the mirrored nets |
+| `benches/` | ngspice testbenches, `measure.py`, which takes the figures from their tables, the command benches of the tuning plane, the phase noise, the settling, the model, the search's logic, its flow and its closed loop, the prescaler's measurements, the quadrature pair's benches with `qmeasure.py`, and the configurations of the crossings and the studies |
+| `signoff/` | the configurations of the whole circuit, the drawn core, the drawn pair and the quadrature pair, the copied limits and the pending list |
 | `tests/` | tests of the measurements, the start-up check on an unbiased copy, planted faults, and the inputs the tests write in `tests/cases/` |
-| `model/` | the real-number SystemVerilog model, its testbench, the script that runs it in Icarus or Verilator, and its sweeps |
+| `model/` | the real-number SystemVerilog models of the VCO and of the quadrature pair, their testbenches, the script that runs them in Icarus or Verilator, the sweeps, and `pair_plane.py`, which puts the pair's fit into the single model's parameters for the search |
 | `rtl/` | the band-select search, its testbenches around the model and on band tables (`rtl/tb/`), the script that runs it around the model, and its own README |
 | `flow/` | the OpenROAD-flow-scripts configuration of the search, its constraints and hooks |
-| `doc/` | the datasheet and its plots with the scripts that make them, the review table, the crossings, the design failures met, the layout plot and the core's balance table that `layout/balance.py` wrote |
+| `doc/` | the datasheet and its plots with the scripts that make them, the review table, the crossings, the design failures met, the quadrature pair's hand analysis and phase histogram, the layout plots and the core's and pair's balance tables that `layout/balance.py` wrote |
