@@ -3,7 +3,7 @@
 * both gate resistors and the tuning node inside its filter. The off-node line is the mean over
 * the bank units that the code leaves off.
 bvaractor_line varactor_line 0 v=(v(xvco.xcore.var_p)+v(xvco.xcore.var_n))/2-v(xvco.tune)
-bgate_line gate_line 0 v=(v(xvco.xcore.gate_p)+v(xvco.xcore.gate_n))/2
+bgate_line gate_line 0 v=(v(xvco.gate_p)+v(xvco.gate_n))/2
 .param off0={1-code+2*floor(code/2)} off1={1-floor(code/2)+2*floor(code/4)} off2={1-floor(code/4)}
 boffnode_line offnode_line 0 v=(off0*(v(xvco.xcore.unit0_a)+v(xvco.xcore.unit0_b))
 + +off1*(v(xvco.xcore.unit1_a)+v(xvco.xcore.unit1_b)+v(xvco.xcore.unit2_a)+v(xvco.xcore.unit2_b))

@@ -11,7 +11,7 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 option numdgt=9
-save xvco.tank_p xvco.tank_n xvco.src_p xvco.src_n xvco.xcore.gate_p xvco.xcore.gate_n
+save xvco.tank_p xvco.tank_n xvco.src_p xvco.src_n xvco.gate_p xvco.gate_n
 save xvco.xcore.var_p xvco.xcore.var_n xvco.tune
 save xvco.xcore.unit0_a xvco.xcore.unit0_b xvco.drive0
 save xvco.xcore.unit3_a xvco.xcore.unit3_b xvco.drive2
@@ -43,8 +43,8 @@ foreach code 0 1 2 3 4 5 6 7
     let tank_n = v(xvco.tank_n)
     let src_p = v(xvco.src_p)
     let src_n = v(xvco.src_n)
-    let pair_gate_p = v(xvco.xcore.gate_p)
-    let pair_gate_n = v(xvco.xcore.gate_n)
+    let pair_gate_p = v(xvco.gate_p)
+    let pair_gate_n = v(xvco.gate_n)
     let varactor_gate_p = v(xvco.xcore.var_p)
     let varactor_gate_n = v(xvco.xcore.var_n)
     let varactor_tune = v(xvco.tune)
