@@ -1292,7 +1292,7 @@ the axis between the cores (each transformer on the outer side of its core), so 
 coupling k between facing primary halves stays within 0.002. Every row below runs at
 k = 0.002.
 
-.. list-table:: Quadrature pair, extracted pair, code 3 and Vtune 0.6 V unless stated, every clock pin with an hd flip-flop clock pin and a prescaler on I and on Q (``signoff run signoff/alcora_qvco.toml``)
+.. list-table:: Quadrature pair, extracted pair, code 3 and Vtune 0.6 V unless stated, every clock pin with an hd flip-flop clock pin and a prescaler on I and on Q (``signoff run signoff/alcora_qvco.toml`` in a clean-clone CI)
    :header-rows: 1
    :widths: 40 12 12 12 8 16
 
@@ -1339,21 +1339,21 @@ k = 0.002.
      - mW
      - qvco_power at tt
    * - lowest frequency, all codes at Vtune 0.1 and 1.1 V (at most 2.40)
-     - 2.204
+     - 2.203
      - 2.105
-     - 2.309
+     - 2.308
      - GHz
      - qvco_band_low
    * - highest frequency, all codes at Vtune 0.1 and 1.1 V (at least 2.48)
      - 2.588
-     - 2.496
+     - 2.497
      - 2.683
      - GHz
      - qvco_band_high
    * - least overlap of adjacent bands (above 0)
-     - 23.1
-     - 17.8
-     - 28.5
+     - 23.2
+     - 17.9
+     - 29.2
      - MHz
      - qvco_band_overlap
    * - largest oxide voltage of the pairs, couplings, varactors and off switches (at most 1.8)

@@ -366,4 +366,25 @@ Top of the pair's band short at slow
 With 250 ohm in the coupling, the drawn pair's highest frequency at slow (code 0, Vtune 1.1 V)
 was 2.473 GHz against the 2.48 GHz row. The coupling branches load each tank, and the pair runs
 about 2% below the single core. A larger lag raises the pair further above its tanks' resonance,
-and 415 ohm lifted the plane by about 0.5%, to 2.496 GHz at slow.
+and 415 ohm lifted the plane by about 0.5%, to 2.497 GHz at slow.
+
+Gate probes lost with the gate ports
+------------------------------------
+
+The pair's coupling reaches each core's gates, so alcora_core brings gate_p and gate_n out as
+ports. The first clean-clone CI after that failed eleven rows of the single VCO, because the
+tune and noise benches still probed the gates inside the core (xvco.xcore.gate_p), a node that
+ngspice no longer had: the tune deck wrote no tables and the noise deck's gate line had no
+operating point. Both now probe xvco.gate_p and xvco.gate_n, and gave the same figures as before
+at tt.
+
+CI over its CPU budget with the pair
+------------------------------------
+
+The clean-clone CI with the quadrature pair took 186.7 CPU minutes and 2305 s, against 180
+minutes and about 30 minutes. The pair's configuration took 54 to 61 CPU minutes in the runs
+before it. Its band bench now runs at a 16 ps step with a copy of the prescaler's input load,
+its model bench at 16 ps, its samples and rotation runs at 8 ps, each checked against the
+smaller step, and its planted fault runs only on the drawn pair's row. That was not enough, and
+the budget is not met yet. The main bench and the noise bench at 8 ps would save about three
+minutes more.

@@ -60,8 +60,8 @@ tank held.
 
 The coupling branch in series with the gate also loads each side of the tank, which lowers the
 frequency by about as much as the offset raises it. At tt the pair runs at 2.398 GHz at code 3
-and Vtune 0.6 V against the single core's 2.454 GHz. Its plane covers 2.105 to 2.496 GHz at slow
-and 2.309 to 2.683 GHz at fast, so it still spans 2.40 to 2.48 GHz. With 250 ohm the lag was
+and Vtune 0.6 V against the single core's 2.454 GHz. Its plane covers 2.105 to 2.497 GHz at slow
+and 2.308 to 2.683 GHz at fast, so it still spans 2.40 to 2.48 GHz. With 250 ohm the lag was
 smaller, the pair ran 0.5% lower, and the top of the plane at slow stopped at 2.473 GHz.
 
 Phase and amplitude error from mismatch

@@ -360,7 +360,7 @@ clock pin and a prescaler on I and on Q (the band bench has a copy of the presca
 load in place of the whole divider). Every row is met. The pair leads Q by 89.58 to 89.99
 degrees at the clock pins at the corners and by 88.90 to 92.18 degrees over 20 mismatch samples
 at slow (limit 87 to 93), takes 7.74 mW at tt (limit 8, goal 6 not reached), covers 2.105 to
-2.496 GHz at slow and 2.309 to 2.683 GHz at fast with at least 17.8 MHz of band overlap, starts
+2.497 GHz at slow and 2.308 to 2.683 GHz at fast with at least 17.9 MHz of band overlap, starts
 in 56.1 ns at slow with I leading from kicks of either sign, and its Leeson estimate lies
 0.72 dB below the single core's. `doc/quadrature.rst` holds the hand analysis and
 `doc/datasheet.rst` the figures by corner.
@@ -406,7 +406,8 @@ distribution's own python3 refuses pip installs (`make test PYTHON3=/usr/bin/pyt
 interpreter that the environment is made from). `bash .ci/run` installs any missing tool, runs
 `make layout` and `make test`, then `signoff run` on each configuration in `signoff/`, as CI
 does, and prints its wall and CPU time. On the 8-core machine here a clean clone took
-1563 s and 125.8 CPU minutes, within the 135 CPU minutes aimed at. `make test` also passes
+2305 s and 186.7 CPU minutes, over the 180 CPU minutes and the 30 minutes of wall time aimed
+at; before the quadrature pair it took 1563 s and 125.8 CPU minutes. `make test` also passes
 with `/usr/bin` first on the path, which gives the distribution's Icarus 12.0 and Verilator
 5.032. `make crossings`, `make sweep`, `make startup-step`, `make settle-step`, `make
 band-step-long`, `make lead-effect` and `make settle-long` run the longer studies that CI
