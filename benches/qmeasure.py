@@ -167,6 +167,11 @@ def state(table, name, start=BAND_START):
 
 
 def bench_band(folder, vtunes=BAND_VTUNE["band"]):
+    return band_states(folder, vtunes)[0]
+
+
+def band_states(folder, vtunes):
+    """The band's figures and each state's (frequency in GHz, amplitude, lowest source)."""
     results, phases, drifts, stresses = {}, [], [], []
     for (code, vtune), (name, table) in runs(folder, "band").items():
         frequency, amplitude, lowest, phase, drift = state(table, name)
@@ -184,14 +189,13 @@ def bench_band(folder, vtunes=BAND_VTUNE["band"]):
     figures["tank_phase_max_deg"] = max(phases)
     figures["drift_max_ppm"] = max(drifts, key=abs)
     figures.update(worst(stresses))
-    return figures
+    return figures, results
 
 
 def bench_plane(folder):
-    figures = bench_band(folder, BAND_VTUNE["plane"])
-    found = {key: table for key, (_, table) in runs(folder, "band").items()}
-    for (code, vtune), table in sorted(found.items()):
-        figures[f"f_code{int(code)}_vt{round(vtune * 10):02d}_ghz"] = state(table, "")[0]
+    figures, results = band_states(folder, BAND_VTUNE["plane"])
+    for (code, vtune), (frequency, _, _) in sorted(results.items()):
+        figures[f"f_code{code}_vt{round(vtune * 10):02d}_ghz"] = frequency
     return figures
 
 

@@ -12,6 +12,7 @@ import sys
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 import measure  # noqa: E402
 import model  # noqa: E402
+from qmeasure import differential  # noqa: E402
 import qvco_run  # noqa: E402
 import spice_run  # noqa: E402
 from measure import MeasureError  # noqa: E402
@@ -86,10 +87,6 @@ def deck(template, chosen, header, netlist, root):
 
 
 # figures of one run
-
-def differential(table, positive, negative):
-    return [p - n for p, n in zip(measure.column(table, positive), measure.column(table, negative))]
-
 
 def tank(time, value, name, start=measure.KICK_START):
     """Frequency and mean peak amplitude of a tank from start to the end of the record."""

@@ -69,6 +69,15 @@ def read(path):
     return couplings
 
 
+def merged(couplings, names):
+    """couplings with every net under its name in names, couplings that meet summed."""
+    renamed = {}
+    for (first, second), value in couplings.items():
+        key = tuple(sorted((names[first], names[second])))
+        renamed[key] = renamed.get(key, 0.0) + value
+    return renamed
+
+
 def rename(couplings):
     """Map flattened names such as xcore_gate_p onto the mirrored nets' own names."""
     wanted = {net for pair in PAIRS for net in pair}
@@ -87,11 +96,7 @@ def rename(couplings):
     if missing:
         raise ParseError(f"no net {', '.join(missing)} in the extraction")
 
-    renamed = {}
-    for (first, second), value in couplings.items():
-        key = tuple(sorted((names[first], names[second])))
-        renamed[key] = renamed.get(key, 0.0) + value
-    return renamed
+    return merged(couplings, names)
 
 
 def imbalance(first, second):
@@ -100,8 +105,9 @@ def imbalance(first, second):
     return 0.0 if round(share, 1) == 0 else share
 
 
-def balance(couplings):
-    """Rows of totals, couplings within each pair and couplings across pairs, all in fF."""
+def wiring(couplings):
+    """Each net's total wiring capacitance in fF, and a function giving the coupling in fF
+    between two nets."""
     total = {}
     for (first, second), value in couplings.items():
         total[first] = total.get(first, 0.0) + value * 1e15
@@ -110,6 +116,12 @@ def balance(couplings):
     def between(a, b):
         return couplings.get(tuple(sorted((a, b))), 0.0) * 1e15
 
+    return total, between
+
+
+def balance(couplings):
+    """Rows of totals, couplings within each pair and couplings across pairs, all in fF."""
+    total, between = wiring(couplings)
     totals = []
     for p, n in PAIRS:
         totals.append((p, n, total[p], total[n], between(p, n), imbalance(total[p], total[n])))
@@ -147,11 +159,7 @@ def rename_pair(couplings):
     if missing:
         raise ParseError(f"no net {', '.join(missing)} in the extraction")
 
-    renamed = {}
-    for (first, second), value in couplings.items():
-        key = tuple(sorted((names[first], names[second])))
-        renamed[key] = renamed.get(key, 0.0) + value
-    return renamed
+    return merged(couplings, names)
 
 
 def quarter_turn(name):
@@ -173,14 +181,7 @@ def quarter_turn(name):
 def pair_balance(couplings):
     """Rows of I's totals against Q's, couplings within I against those within Q, and couplings
     between the cores against their quarter-turn images, all in fF."""
-    total = {}
-    for (first, second), value in couplings.items():
-        total[first] = total.get(first, 0.0) + value * 1e15
-        total[second] = total.get(second, 0.0) + value * 1e15
-
-    def between(a, b):
-        return couplings.get(tuple(sorted((a, b))), 0.0) * 1e15
-
+    total, between = wiring(couplings)
     totals = [(i, q, total[i], total[q], between(i, q), imbalance(total[i], total[q])) for i, q in QUADRATURE]
 
     within, across = [], []
@@ -198,14 +199,6 @@ def pair_balance(couplings):
             if max(one, other) >= SHOWN_FF:
                 across.append(((a, b), image, one, other, imbalance(one, other)))
     return totals, within, across
-
-
-def worst_pair(totals, couplings):
-    """The total with the largest imbalance in percent and the coupling with the largest
-    difference in fF."""
-    total = max(totals, key=lambda row: abs(row[5]))
-    coupling = max(couplings, key=lambda row: abs(row[3] - row[2])) if couplings else None
-    return total, coupling
 
 
 def table(header, rows):
@@ -242,7 +235,7 @@ def report(couplings, command, source):
 
 def pair_report(couplings, command, source):
     totals, within, across = pair_balance(couplings)
-    worst_total, worst_coupling = worst_pair(totals, within + across)
+    worst_total, worst_coupling = worst(totals, within + across)
 
     def rows(found):
         return [(" to ".join(first), " to ".join(second), f"{one:.2f}", f"{other:.2f}", f"{share:+.1f}")

@@ -154,7 +154,7 @@ def test_quarter_turn_exchanges_q_polarity():
 def test_pair_worst_in_either_order(order, tmp_path):
     totals, within, across = pair_rows(tmp_path)
     couplings = (list(within.values()) + list(across.values()))[::order]
-    worst_total, worst_coupling = balance.worst_pair(list(totals.values())[::order], couplings)
+    worst_total, worst_coupling = balance.worst(list(totals.values())[::order], couplings)
     assert worst_total[0] == "i_gate_n"
     assert worst_total[5] == pytest.approx(2.5 / 8.25 * 100)
     assert worst_coupling[0] == ("i_tank_p", "i_gate_n")
