@@ -1292,7 +1292,7 @@ the axis between the cores (each transformer on the outer side of its core), so 
 coupling k between facing primary halves stays within 0.002. Every row below runs at
 k = 0.002.
 
-.. list-table:: Quadrature pair, extracted pair, code 3 and Vtune 0.6 V unless stated, every clock pin with an hd flip-flop clock pin and a prescaler on I and on Q (``signoff run signoff/alcora_qvco.toml`` in a clean-clone CI)
+.. list-table:: Quadrature pair, extracted pair, code 3 and Vtune 0.6 V unless stated, every clock pin with an hd flip-flop clock pin and a prescaler on I and on Q, the band rows with a copy of the prescaler's input load in its place and the model row with the flip-flop pins alone (``signoff run signoff/alcora_qvco.toml`` in a clean-clone CI)
    :header-rows: 1
    :widths: 40 12 12 12 8 16
 

@@ -368,6 +368,15 @@ was 2.473 GHz against the 2.48 GHz row. The coupling branches load each tank, an
 about 2% below the single core. A larger lag raises the pair further above its tanks' resonance,
 and 415 ohm lifted the plane by about 0.5%, to 2.497 GHz at slow.
 
+Coupling capacitor sizes that fail DRC
+--------------------------------------
+
+The kit's MIM generator at 7.5 x 7.5 um and at 9.0 x 9.0 um drew a top-plate contact that Magic
+flags as narrower than via3.1 plus twice via3.4, and the 9.0 um capacitors also pushed the lag
+resistors' outer contacts within 0.8 um of the crossovers' via4 (via4.2). The capacitors were
+drawn at 7.6 um and then 9.2 um, which the generator contacts cleanly, and the cores were moved
+1.5 um further from the axis (58.5 um) to give the resistors room.
+
 Gate probes lost with the gate ports
 ------------------------------------
 

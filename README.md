@@ -121,9 +121,10 @@ the first over their mean, and `doc/core_balance.rst` lists every coupling betwe
 
 `layout/alcora_qcore.tcl` places two instances of the drawn core, the Q core mirrored about the
 axis between them, and draws the coupling between them with straight wires. Each of the four
-paths runs the same way: a 10 um metal5 line from a core's drain to the top plate of a
+paths runs the same way: a metal5 line of about 14 um from a core's drain to the top plate of a
 9.2 x 9.2 um MIM capacitor in the strip between the cores, the bottom plate through a 415 ohm
-res_high_po to a metal5 gate line that crosses the other core at the same height. The cross that
+res_high_po to a metal5 gate line that runs across the whole width of the core it drives, at
+the same height on the tank_p and tank_n sides. The cross that
 makes I lead Q is in which track drops to which gate, so the strip itself is mirror symmetric,
 and the lines change sides at two crossovers on the axis, where one line steps down on metal5
 and the other passes under it at right angles on metal4. The parent reaches each core's metal4
