@@ -63,7 +63,7 @@ Pins
      - input
      - 1.8 V CMOS
      - enable, active high. Low grounds the gate resistors, switches off the tank bias
-       currents and holds clk_p and clk_n low.
+       currents and holds clk_p and clk_n low. Hold low until vbuf is within its range.
    * - band0, band1, band2
      - input
      - 1.8 V CMOS
@@ -195,7 +195,10 @@ clock was 91.1 ns (extracted). The goal of a 100 ns wait after en is not met at 
 The bypass stays closed until the timer, a 0.45 pF capacitor charged by a copy of the mirror,
 trips its inverter. After that a change of the diodes' voltage, from vbuf, the reference or
 temperature, reaches vvar with a time constant of about 0.7 ms at fast, 0.14 s at tt and 2 s at
-slow (the filter's pfet at 1 mV, 2 pF, schematic), which the synthesizer's loop follows.
+slow (the filter's pfet at 1 mV, 2 pF, schematic), which the synthesizer's loop follows. The waits
+hold for en raised once vbuf has settled. With en high while vbuf rises, the timer trips before
+the diodes have settled, and the clock stays away from its settled value until the filter
+recovers.
 
 Electrical characteristics
 --------------------------

@@ -12,8 +12,9 @@ the VCO, added findings 25 to 33, and a review of the next work orders findings 
 which 34 bears on the design as it stands, and 33, 35 and 38 on the band-select work. A review
 of the settled design added findings 39 to 45, and findings 46 to 53 are the cases of the
 band-select search's testbenches. Findings 36 and 37 bear on the quadrature pair, and 54 to 56 are
-the cases of its hand analysis. Figures quoted here come from the runs named in the
-results table of the README, on the extracted core unless stated.
+the cases of its hand analysis. Finding 57 is the order of vbuf and en at power-up. Figures
+quoted here come from the runs named in the results table of the README, on the extracted core
+unless stated.
 
 .. list-table::
    :header-rows: 1
@@ -507,3 +508,8 @@ results table of the README, on the extracted core unless stated.
      - A lumped coupling k between facing primary halves in ``alcora_xfmr_pair``, at the largest
        value the datasheet allows in every row.
      - ``make qvco-k`` from k = -0.02 to 0.02 at tt.
+   * - 57
+     - With en high while vbuf rises, the timer trips early and the clock stays about 1% off.
+     - medium
+     - en held low until vbuf is within its range.
+     - None; stated in the pins tables and the waits.

@@ -162,7 +162,7 @@ by a quarter period is 0.50 fF, between the gate lines of the two cores at the c
 | vdd | supply | 0.5 to 0.6 V | core rail, primary centre tap |
 | vbuf | supply | 1.62 to 1.98 V | buffer rail, bank logic, varactor and enable bias |
 | vss | ground | | secondary centre tap, substrate |
-| en | input | 1.8 V CMOS | enable, active high; low grounds the gate resistors, switches off the tank bias currents and holds clk_p and clk_n low |
+| en | input | 1.8 V CMOS | enable, active high; low grounds the gate resistors, switches off the tank bias currents and holds clk_p and clk_n low. Hold low until vbuf is within its range. |
 | band0, band1, band2 | input | 1.8 V CMOS | bank code, 0 gives the highest band |
 | vtune | input | 0.1 to 1.1 V | varactor control; frequency rises with it |
 | iref | input | 50 uA | bias reference, sunk by the replica; may rise with en |
@@ -291,7 +291,10 @@ The clock at the pin is then within 0.05% of its settled value 102 to 128 ns aft
 three corners and band codes 3 and 0, with the reference flowing before en, and 114 ns at slow
 with it rising with en. A band change with en held settles to 0.05% within 89 ns (slow, code 7
 to 0). A synthesizer should therefore wait 150 ns after en and after each change of the code
-before it counts the clock, which rows `settle_wait` and `settle_wait_cold` hold. The goal of
+before it counts the clock, which rows `settle_wait` and `settle_wait_cold` hold. The waits
+hold for en raised once vbuf has settled; with en high while vbuf rises, the timer trips before
+the diodes have settled and the clock stays away from its settled value until the filter
+recovers (milliseconds to seconds). The goal of
 100 ns is not met at any corner (102.5 ns at fast). `make band-step-long` holds each code for 1
 us at slow: the bench's reference 180 to 200 ns after each change lies within 0.0034% of the
 clock 800 ns later, and the longest wait against that later clock is 91.1 ns. `make
