@@ -13,6 +13,8 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 option numdgt=9
+* KLU: 15% less CPU than Sparse 1.3 at tt, figures within one unit of the last printed digit
+option klu
 save vdd vbuf clk_i_p clk_i_n clk_q_p clk_q_n xq.i_tank_p xq.i_tank_n xq.q_tank_p xq.q_tank_n
 save vvdd#branch vvbuf#branch vvref#branch
 tran 4p 58n 0 4p

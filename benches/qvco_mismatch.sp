@@ -13,6 +13,8 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 option numdgt=9
+* KLU: 22% less CPU than Sparse 1.3 over two samples at slow, figures within one unit of the last printed digit
+option klu
 save clk_i_p clk_i_n clk_q_p clk_q_n xq.i_tank_p xq.i_tank_n xq.q_tank_p xq.q_tank_n
 
 * read from 30 ns; the buffers settle slowest at slow, where the clocks' phase still creeps by

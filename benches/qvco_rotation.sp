@@ -15,6 +15,8 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 option numdgt=9
+* KLU: 14% less CPU than Sparse 1.3 at tt, figures within one unit of the last printed digit
+option klu
 save en vbuf clk_i_p clk_i_n clk_q_p clk_q_n xq.i_tank_p xq.i_tank_n xq.q_tank_p xq.q_tank_n
 * an 8 ps step moved t90 by 0.3 ns and the phase by 0.004 degree against 4 ps at slow
 tran 8p 120n 0 8p
