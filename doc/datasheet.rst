@@ -1255,9 +1255,9 @@ Every search chose the model's code, with out_of_range low. These runs took an 8
 about 16 CPU minutes each. The tt rows come from the bench run at tt with all three targets
 (``signoff sim``), and the slow and fast rows from ``make closed-loop`` at those corners. Row
 ``band_select_closed_loop`` runs the target near 2.44 GHz at tt in CI at a 16 ps step with
-ngspice's KLU solver, which costs about 14 CPU minutes (18 with the default Sparse 1.3, on the
-machine of the last CI) and reads the clock about 0.09% lower (2.4502 against 2.4524 GHz at
-2.445 GHz, code 3 both times). ``make closed-loop`` now runs the three targets at that step.
+ngspice's KLU solver, which took 848 s of CPU against 1068 s with the default Sparse 1.3 in two
+runs of the bench at tt side by side on the machine of the last CI, and reads the clock about
+0.09% lower (2.4502 against 2.4524 GHz at 2.445 GHz, code 3 both times). ``make closed-loop`` now runs the three targets at that step.
 
 Quadrature pair
 ---------------

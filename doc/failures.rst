@@ -401,22 +401,23 @@ the machine for about ten of its minutes.
 Two causes were measured. Load: one model-bench run took 17.8 s of CPU alone, about 17.5 s each
 with four at once, 20.5 s with eight and 22.8 s with sixteen on the 8 cores, and with half the
 cores as signoff jobs the tune and model benches' three processes each put up to twelve runs on
-them. Solver: ngspice's KLU took 9 to 22% less CPU than the default Sparse 1.3 on the benches
-that carry the prescalers and flip-flops (vco, buffer, prescaler_sweep, closed_loop and the
-pair's qvco, qvco_mismatch and qvco_rotation), with figures within one unit of the last printed
-digit except the closed loop's clock (2.4501 to 2.4502 GHz), but as much or up to 5% more on
-the model, tune, qvco_band and qmodel benches. CI now runs a third of the cores as jobs (3 of
-8), and those seven benches use KLU; the noise decks keep Sparse 1.3, since KLU breaks .noise.
-Smaller steps do not help here: the pair's main bench at 8 ps took 102 s against 98 s at 4 ps,
-and the noise bench at 8 ps saves 26% but reads the gate line's sensitivity at 42.7 against
-22.7 MHz/V, so both stay at 4 ps. The next clean clone, alone on
-the machine, took 241.0 CPU minutes and 3490 s, and the budget is still not met; how much of the 6.6
-minutes came from the solver, the jobs or the machine being alone was not separated, and the
-wall time grew by 134 s. This machine
-is slower than the one of the 186.7 minutes: the model bench, whose script has not changed
-since the first CI with the search recorded it at 38 CPU minutes, counted 51.2 minutes of its
-own here (the sum of its cpu_s figures at the three corners). By the first run's per-process
-CPU, read from ps every 2 s, the model bench took about 49 minutes, tune 25, settle and
-settle_cold 20, the pair's samples 19 and band 18, the closed loop 17, start-up 15, noise 14, the
-pair's model 14 and vco 12; a cut to the budget on this machine has to come from the kicked
-runs' length or from the number of states, which the rows read, and was not made.
+them. Solver: ngspice's KLU took 9 to 22% less CPU than the default Sparse 1.3 on the benches that
+carry the prescalers and flip-flops (vco, buffer, prescaler_sweep, closed_loop and the pair's qvco,
+qvco_mismatch and qvco_rotation), with figures within one unit of the last printed digit except the
+closed loop's clock (2.4501 to 2.4502 GHz), but from 4% less (qmodel) to 5% more (model) on the
+model, tune, qvco_band and qmodel benches, which keep Sparse 1.3. CI now runs a third of the cores
+as jobs (3 of 8), and those seven benches use KLU; the noise decks keep Sparse 1.3, since KLU
+breaks .noise. Smaller steps do not help here: the pair's main bench at 8 ps took 102 s against 98
+to 99 s at 4 ps (not run side by side), and the noise bench at 8 ps saves 26% but reads the gate
+line's sensitivity at 42.7 against 22.7 MHz/V, so both stay at 4 ps.
+
+The next clean clone, alone on the machine, took 241.0 CPU minutes and 3490 s, and the budget is
+still not met; how much of the 6.6 minutes came from the solver, the jobs or the machine being
+alone was not separated, and the wall time grew by 134 s. This machine is slower than the one of
+the 186.7 minutes: the model bench, whose script has not changed since the first CI with the search
+recorded it at 38 CPU minutes, counted 51.2 minutes of its own here (the sum of its cpu_s figures
+at the three corners). By the first run's per-process CPU, read from ps every 2 s, the model bench
+took about 49 minutes, tune 25, settle and settle_cold 20, the pair's samples 19 and band 18, the
+closed loop 17, start-up 15, noise 14, the pair's model 14 and vco 12; a cut to the budget on this
+machine has to come from the kicked runs' length or from the number of states, which the rows read,
+and was not made.

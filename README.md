@@ -409,13 +409,13 @@ virtual environment under `build/venv` and installs pytest into it when it is mi
 distribution's own python3 refuses pip installs (`make test PYTHON3=/usr/bin/python3` picks the
 interpreter that the environment is made from). `bash .ci/run` installs any missing tool, runs
 `make layout` and `make test`, then `signoff run` on each configuration in `signoff/`, as CI
-does, and prints its wall and CPU time; it runs a third of the cores as signoff jobs. The
-last clean clone, on an 8-core machine, took 3490 s and 241.0 CPU minutes: over the budget of
-180 CPU minutes, set so that CI finishes within its 120 minutes on 2 cores, and over the
-30 minutes of wall time aimed at; neither is met yet. On a faster 8-core machine, before the
-solver and job changes, the configurations took 2305 s and 186.7 CPU minutes, and before the quadrature pair 1563 s and 125.8 CPU minutes (see "CI over
-its CPU budget with the pair" in `doc/failures.rst`). `make test` also passes
-with `/usr/bin` first on the path, which gives the distribution's Icarus 12.0 and Verilator
+does, and prints its wall and CPU time; it runs a third of the cores as signoff jobs. The last
+clean clone, on an 8-core machine, took 3490 s and 241.0 CPU minutes: over the budget of 180 CPU
+minutes, set so that CI finishes within its 120 minutes on 2 cores, and over the 30 minutes of
+wall time aimed at; neither is met yet. On a faster 8-core machine, before the solver and job
+changes, the configurations took 2305 s and 186.7 CPU minutes, and before the quadrature pair
+1563 s and 125.8 CPU minutes (see "CI over its CPU budget with the pair" in `doc/failures.rst`).
+`make test` also passes with `/usr/bin` first on the path, which gives the distribution's Icarus 12.0 and Verilator
 5.032. `make crossings`, `make sweep`, `make startup-step`, `make settle-step`, `make
 band-step-long`, `make lead-effect` and `make settle-long` run the longer studies that CI
 leaves out, and
